@@ -1,0 +1,65 @@
+.subckt seigm_bias vdd vss iref en vbn vcn vbp vcp vbu vcu vcout
+
+* enable
+xeninvn enb en vss vss sg13_hv_nmos w=1u l=0.6u    $ logic, rated length
+xeninvp enb en vdd vdd sg13_hv_pmos w=2u l=0.5u    $ logic, rated length
+
+* reference diode
+xref iref iref vss vss sg13_hv_nmos w=5u l=2u    $ nmos unit as diode, 10 uA at about 0.9 V keeps the iref pin low
+xpass iref en vbn vss sg13_hv_nmos w=1u l=0.6u    $ switch, rated length, passes a gate voltage only
+xoffvbn vbn enb vss vss sg13_hv_nmos w=1u l=0.6u    $ switch, rated length
+
+* helper current for the cascode gate generators
+* the helper mirror is uncascoded so that vcn never depends on itself, which leaves no loop to start
+xhelpn helper vbn vss vss sg13_hv_nmos w=5u l=2u    $ nmos unit, 10 uA
+xhelpp helper helper vdd vdd sg13_hv_pmos w=10u l=2u    $ pmos unit as diode, 10 uA
+xoffhelp helper en vdd vdd sg13_hv_pmos w=1u l=0.5u    $ switch, rated length
+
+* nmos cascode gate
+xvcnsrc vcn helper vdd vdd sg13_hv_pmos w=10u l=2u    $ pmos unit, 10 uA
+xvcnrep vcn vcn vcnres vss sg13_hv_nmos w=5u l=1u    $ replica of the nmos cascode at 10 uA, same source level
+xvcnres vcnres vss vss rppd w=0.5u l=93.4u    $ 10 uA sets the unit drain near 0.5 V
+xoffvcn vcn enb vss vss sg13_hv_nmos w=1u l=0.6u    $ switch, rated length
+
+* pmos cascode gate
+xvcpres vdd vcpres vss rppd w=0.5u l=95.6u    $ 10 uA sets the unit drain near vdd - 0.5 V
+xvcprep vcp vcp vcpres vdd sg13_hv_pmos w=10u l=1u    $ replica of the pmos cascode at 10 uA, same source level
+xvcpsnk vcp vbn vss vss sg13_hv_nmos w=5u l=2u    $ nmos unit, 10 uA
+xoffvcp vcp en vdd vdd sg13_hv_pmos w=1u l=0.5u    $ switch, rated length
+
+* pmos unit reference
+xvbptop vbpmid vbp vdd vdd sg13_hv_pmos w=10u l=2u    $ pmos unit
+xvbpcas vbp vcp vbpmid vdd sg13_hv_pmos w=10u l=1u    $ pmos unit cascode
+xvbpcsn vbp vcn vbpsnk vss sg13_hv_nmos w=5u l=1u    $ nmos unit cascode
+xvbpsnk vbpsnk vbn vss vss sg13_hv_nmos w=5u l=2u    $ nmos unit, 10 uA
+xoffvbp vbp en vdd vdd sg13_hv_pmos w=1u l=0.5u    $ switch, rated length
+
+* dac unit reference, 20 units from one 10 uA pmos unit
+xvbutop vbumid vbp vdd vdd sg13_hv_pmos w=10u l=2u    $ pmos unit
+xvbucas vbu vcp vbumid vdd sg13_hv_pmos w=10u l=1u    $ pmos unit cascode
+xvbucsn vbu vcu vbusnk vss sg13_hv_nmos w=1u l=2u m=20    $ 20 dac unit cascodes
+xvbusnk vbusnk vbu vss vss sg13_hv_nmos w=1u l=8u m=20    $ 20 dac units, 0.5 uA each
+xoffvbu vbu enb vss vss sg13_hv_nmos w=1u l=0.6u    $ switch, rated length
+
+* dac unit cascode gate
+xvcusrc vcu helper vdd vdd sg13_hv_pmos w=10u l=2u    $ pmos unit, 10 uA
+xvcurep vcu vcu vcures vss sg13_hv_nmos w=1u l=2u m=20    $ replica of 20 dac unit cascodes
+xvcures vcures vss vss rppd w=0.5u l=93.5u    $ 10 uA sets the dac unit drain near 0.5 V
+xoffvcu vcu enb vss vss sg13_hv_nmos w=1u l=0.6u    $ switch, rated length
+
+* dac output cascode gate
+xvcoutsrc vcout helper vdd vdd sg13_hv_pmos w=10u l=2u    $ pmos unit, 10 uA
+xvcoutrep vcout vcout vcoutres vss sg13_hv_nmos w=6u l=1u    $ current density of the output cascode at full scale, 31.5 uA in 20u
+xvcoutres vcoutres vss vss rppd w=0.5u l=194u    $ 10 uA puts the switch side of the output cascode near 1.0 V
+xoffvcout vcout enb vss vss sg13_hv_nmos w=1u l=0.6u    $ switch, rated length
+
+* bus routing
+xwire_vbn vbn vss cparasitic c=100f    $ wire load estimate
+xwire_vcn vcn vss cparasitic c=100f    $ wire load estimate
+xwire_vbp vbp vss cparasitic c=100f    $ wire load estimate
+xwire_vcp vcp vss cparasitic c=100f    $ wire load estimate
+xwire_vbu vbu vss cparasitic c=50f    $ wire load estimate
+xwire_vcu vcu vss cparasitic c=50f    $ wire load estimate
+xwire_vcout vcout vss cparasitic c=50f    $ wire load estimate
+
+.ends

@@ -1,0 +1,87 @@
+Design failures
+===============
+
+Each entry is a failure met while the blocks were designed or brought together, with its cause and the fix.
+Entries whose fix is still open say so.
+
+Input pair
+----------
+
+Tail out of saturation at ss_hot
+   With pair devices of W/L 3.2 the tail had 76 mV above Vdsat at ss_hot with the inputs at 1.65 V. The pair's
+   source node sat too low. W/L was raised to 3.6, which gives 103 mV and puts gm1 6 % above the planned
+   159 µS.
+
+PMOS load cascode at ss_hot
+   At −150 mV the reference cascode of the PMOS loads had 87 mV of margin with the loads at W/L 33, because
+   their source-gate voltage was smaller than the cascode needed. The loads went to W/L 25 (0.29 V overdrive),
+   which gives 138 mV.
+
+NMOS cross mirror at ss_hot
+   The cross mirror had 109 mV of margin with its cascodes at unit width. Cascodes 1.5 times the unit width
+   lift the mirror's drain node and give 127 mV.
+
+Floating mirror nodes with enable low
+   With the bias bus at its off rails the NMOS diode nodes floated to 2.3 to 2.9 V. Small PMOS clamps gated by
+   vbn now hold them near one threshold. With the clamp well on vdd the body-to-drain voltage reached 3.6 V at
+   ff_cold, so each clamp's well is tied to its own source.
+
+Random current common to sqa and sqb
+   The first sizing gave 0.47 µA sigma of DC current common to both outputs at tt. Copies enlarged up to the
+   limit that the 60 MHz node poles allow bring it to 0.40 µA. This is still far above the 0.13 µA that
+   breaks Gm(63)/Gm(2) ≥ 28, and it stays open (case S1 of the design review).
+
+Gain cell
+---------
+
+Output copies without headroom
+   With vcn and vcp cascodes on the 1:2 output copies, those copies were 28 mV above Vdsat at the ±24 µA
+   peak at tt, because the overdrive of the S diode at 29 µA is more than a vcn cascode leaves. The output
+   cascodes were removed. The output resistance stays near 1.5 MΩ against the 10 kΩ load, at about 0.15 %
+   of bow.
+
+IY sink cascode at ss_cold
+   The cascoded IY sink had 46 mV of margin at ss_cold, where the stack's gate falls to 0.71 V. The cascode
+   was removed. IY now follows that node through the unit's output resistance and is 3 % high at tt, which
+   lowers Gm by 3 %.
+
+Pedestal sink at ss_hot
+   With 0.2 V of degeneration the pedestal sink had 53 mV of margin, because its Vdsat is about 0.25 V at
+   125 C. A wider sink (W/L 35) with 0.15 V of degeneration and a cascode near unit density mends it in the
+   block bench.
+
+Offset of the first sizing
+   Loop devices at L = 2.4 µm, a 6/3 µm S diode and the 1.5·IY pedestal gave 4.9 mV sigma at the input, of
+   which the S mirror took 3.3 mV and the loop 2.8 mV. Loop devices at L = 3.2 µm, a 7/3.5 µm S diode and a
+   pedestal of 1.75·IY bring the core to 3.7 mV. The pedestal now differs from the plan's 1.5·IY.
+
+Stacked loop device at ss_hot
+   With a W/L 1.25 S diode under the larger pedestal, node S reached 1.34 V at the signal peak and left the
+   stacked device of squarer B with 3 mV of margin. The S diode went to W/L 2.
+
+Cross-path PMOS diode pole
+   After the output current was cut, the cross-path diode pole fell to 56 MHz at ss_hot. L = 1.2 µm brings it
+   to 89 MHz.
+
+Pedestal cascode with the real bias bus
+   In the whole channel at ss_hot the pedestal cascode has 37 mV of margin at the low end of the S current,
+   against 103 mV with the block bench's stand-in bias. The margin is set by the S node level against vcn
+   and does not depend on the cascode's width. Open.
+
+Benches and measurement
+-----------------------
+
+Device names cut to 21 characters
+   ngspice's device listing cuts instance names to 21 characters, so the DAC units' source and cascode
+   shared one name and the first stress scan kept 209 of the channel's devices. The scan now keeps every
+   device in a list.
+
+Logic devices in the stress figures
+   The first stress figures were all 3.3 V, set by the DAC's gate drivers and the bias block's enable
+   switches. Those devices swing rail to rail by design, so the figures now leave them out by name and the
+   datasheet lists them.
+
+Vectors lost between analyses
+   A vector assigned after one analysis belongs to that analysis's plot and vanishes with it, so the common
+   mode bench lost its Gm and gmcode's table clashed with the loop variable in the constants plot. Values kept
+   across analyses now live in vectors made in the constants plot before the first analysis.

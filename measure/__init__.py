@@ -1,0 +1,1 @@
+"""Measurements behind the seigm benches: Gm against code, spectra and device stress."""

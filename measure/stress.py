@@ -1,0 +1,125 @@
+import argparse
+import os
+import sys
+from pathlib import Path
+
+from measure.table import MeasureError, print_figures
+
+PARAMETERS = ("vds", "vdss", "vgs")
+UNKNOWN = "?????????"
+
+
+def parse_show(text):
+    """Device voltages from ngspice's 'show all : vds vdss vgs' listing, MOS devices only.
+
+    ngspice cuts names to 21 characters, so two devices may share a name: a list keeps both.
+    """
+    devices = []
+    names = None
+    columns = {}
+
+    def close():
+        if names is None:
+            return
+        for parameter in PARAMETERS:
+            if parameter not in columns:
+                raise MeasureError(f"no {parameter} row for {names[0]}")
+        for index, name in enumerate(names):
+            values = [columns[parameter][index] for parameter in PARAMETERS]
+            if all(value == UNKNOWN for value in values):
+                continue
+            try:
+                numbers = [float(value) for value in values]
+            except ValueError:
+                raise MeasureError(f"unreadable values for {name}: {values}")
+            devices.append((name, dict(zip(PARAMETERS, numbers))))
+
+    for line in text.splitlines():
+        tokens = line.split()
+        if not tokens:
+            continue
+        if tokens[0] == "device":
+            close()
+            names = tokens[1:]
+            columns = {}
+        elif names is not None and tokens[0] in PARAMETERS:
+            if len(tokens) - 1 != len(names):
+                raise MeasureError(f"{tokens[0]} row has {len(tokens) - 1} values for {len(names)} devices")
+            columns[tokens[0]] = tokens[1:]
+        elif names is not None and tokens[0] == "model":
+            continue
+        elif ":" in line and names is not None:
+            close()
+            names = None
+    close()
+    if not devices:
+        raise MeasureError("no MOS device in the listing")
+    return devices
+
+
+def stress(devices, exclude=()):
+    chosen = [(name, value) for name, value in devices
+              if not any(pattern in name for pattern in exclude)]
+    if not chosen:
+        raise MeasureError("every device was excluded")
+    worst = {}
+    for label, key in (("vgs_max_v", lambda d: abs(d["vgs"])),
+                       ("vds_max_v", lambda d: abs(d["vds"])),
+                       ("vgd_max_v", lambda d: abs(d["vgs"] - d["vds"]))):
+        name, value = max(chosen, key=lambda item: key(item[1]))
+        worst[label] = (key(value), name)
+    return worst
+
+
+def saturation_margin(devices, prefix):
+    chosen = [(name, value) for name, value in devices if name.startswith(prefix)]
+    if not chosen:
+        raise MeasureError(f"no device under {prefix}")
+    name, value = min(chosen, key=lambda item: item[1]["vds"] - item[1]["vdss"])
+    return value["vds"] - value["vdss"], name
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="terminal voltages and saturation margin from device listings")
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser.add_argument("--set", action="append", required=True, metavar="NAME=FILE,FILE",
+                        help="listings judged together; figures are prefixed with NAME")
+    parser.add_argument("--exclude", action="append", default=[],
+                        help="leave out of the voltage figures devices whose name holds this text")
+    parser.add_argument("--margin", action="append", default=[], metavar="LABEL=PREFIX:NAME",
+                        help="smallest vds - vdss, in mV, of the devices under PREFIX in set NAME")
+    args = parser.parse_args(argv)
+    figures = {}
+    try:
+        sets = {}
+        for item in args.set:
+            name, _, files = item.partition("=")
+            if not name or not files:
+                raise MeasureError(f"bad --set {item!r}")
+            sets[name] = []
+            for file in files.split(","):
+                path = Path(args.folder) / file
+                if not path.is_file():
+                    raise MeasureError(f"{path}: no such file")
+                sets[name] += parse_show(path.read_text())
+        for name, devices in sets.items():
+            for label, (value, device) in stress(devices, args.exclude).items():
+                figures[f"{name}_{label}"] = value
+                print(f"# {name}_{label} at {device}")
+        for item in args.margin:
+            label, _, rest = item.partition("=")
+            prefix, _, name = rest.rpartition(":")
+            if name not in sets or not label or not prefix:
+                raise MeasureError(f"bad --margin {item!r}")
+            value, device = saturation_margin(sets[name], prefix)
+            figures[label] = value * 1e3
+            print(f"# {label} at {device}")
+    except MeasureError as error:
+        print(f"stress: {error}", file=sys.stderr)
+        return 1
+    print_figures(figures)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,230 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from measure import channel, linearity, spectrum, stress
+from measure.table import MeasureError, read_table
+
+CASES = Path(__file__).parent / "cases"
+CODES = np.arange(2, 64)
+
+
+def gram_bow(codes):
+    """Second-order shape with zero mean and zero slope over the codes, so the best-fit line ignores it."""
+    centred = codes - codes.mean()
+    return centred**2 - np.mean(centred**2)
+
+
+def write_gmcode(folder, codes, gm, vstep=0.05):
+    rows = ["code vdp vdn idp idn"]
+    for code, value in zip(codes, gm):
+        rows.append(f"{code} {vstep} {-vstep} {value * vstep} {-value * vstep}")
+    (folder / "gmcode.dat").write_text("\n".join(rows) + "\n")
+
+
+# Gm against code
+
+def test_bowed_line_deviation():
+    line = 4e-6 * CODES
+    bow = 2.52e-6 / 610 * gram_bow(CODES)
+    figures = linearity.code_linearity(CODES, line + bow)
+    assert figures["dev_pct_fs"] == pytest.approx(1.0, abs=1e-4)
+    assert figures["gm_fs_us"] == pytest.approx(252 + 2.52, rel=1e-9)
+    assert figures["intercept_steps"] == pytest.approx(0, abs=1e-9)
+
+
+def test_straight_line_with_offset_gives_ratio_and_intercept():
+    gm = 4e-6 * (CODES + 0.5)
+    figures = linearity.code_linearity(CODES, gm)
+    assert figures["dev_pct_fs"] == pytest.approx(0, abs=1e-9)
+    assert figures["gm_ratio"] == pytest.approx(63.5 / 2.5)
+    assert figures["intercept_steps"] == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("first, second", [(0.3e-6, 0.1e-6), (0.1e-6, 0.3e-6)])
+def test_worst_deviation_is_picked_in_either_order(first, second):
+    # a second difference (+a, -2a, +a) has zero mean and zero slope, so each peaks at 2a off the line
+    gm = 4e-6 * CODES.astype(float)
+    for start, size in ((10, first), (50, second)):
+        index = start - 2
+        gm[index:index + 3] += size * np.array([1, -2, 1])
+    figures = linearity.code_linearity(CODES, gm)
+    assert figures["dev_pct_fs"] == pytest.approx(100 * 2 * max(first, second) / 252e-6, rel=1e-6)
+
+
+def test_reversed_sign_is_reported(tmp_path, capsys):
+    write_gmcode(tmp_path, CODES, -4e-6 * CODES)
+    assert linearity.main([str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert "swapped" in out
+    assert "gm_fs_us = -252" in out
+    deviation = float(out.split("dev_pct_fs = ")[1].split()[0])
+    assert 0 <= deviation < 1e-9
+
+
+def test_positive_gm_from_file(tmp_path, capsys):
+    write_gmcode(tmp_path, CODES, 4e-6 * CODES)
+    assert linearity.main([str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert "gm_fs_us = 252\n" in out
+    assert "gm_ratio = 31.5\n" in out
+    assert "swapped" not in out
+
+
+def test_missing_full_code_fails():
+    with pytest.raises(MeasureError, match="code 63"):
+        linearity.code_linearity(CODES[:-1], 4e-6 * CODES[:-1])
+
+
+def test_missing_file_fails(tmp_path):
+    assert linearity.main([str(tmp_path)]) == 1
+
+
+def test_garbled_file_fails(tmp_path):
+    write_gmcode(tmp_path, CODES, 4e-6 * CODES)
+    path = tmp_path / "gmcode.dat"
+    path.write_text(path.read_text().replace("1.4e-06", "1.4e-O6", 1).replace("\n", "\nnan 0 0 0 0\n", 1))
+    assert linearity.main([str(tmp_path)]) == 1
+
+
+def test_swapped_input_points_fail():
+    table = {"code": [2, 63], "vdp": [-0.05, -0.05], "vdn": [0.05, 0.05], "idp": [0, 0], "idn": [1, 1]}
+    with pytest.raises(MeasureError):
+        linearity.gm_per_code(table)
+
+
+# spectra
+
+def sine_record(levels, f0=10e3, periods=2.3, dc=1e-3, seed=1):
+    # uneven time steps, as a transient writes them
+    rng = np.random.default_rng(seed)
+    steps = rng.uniform(0.5, 1.5, size=int(periods * 4000)) * (periods / f0) / (periods * 4000)
+    time = np.concatenate([[0], np.cumsum(steps)])
+    value = dc + sum(level * np.sin(2 * np.pi * (k + 1) * f0 * time + 0.3 * k)
+                     for k, level in enumerate(levels))
+    return time, value
+
+
+def test_thd_of_known_harmonics():
+    levels = [10e-6, 0.1e-6, 0.05e-6, 0, 0.02e-6]
+    time, value = sine_record(levels)
+    start = spectrum.last_periods_start(time, 10e3, 2)
+    amplitudes = spectrum.harmonic_amplitudes(time, value, 10e3, start, 2)
+    expected = 20 * math.log10(math.sqrt(0.1**2 + 0.05**2 + 0.02**2) / 10)
+    assert spectrum.thd_db(amplitudes) == pytest.approx(expected, abs=0.1)
+    assert amplitudes[0] == pytest.approx(10e-6, rel=1e-3)
+
+
+def test_thd_in_a_file(tmp_path, capsys):
+    time, value = sine_record([1.0, 0.01])
+    rows = ["time id"] + [f"{t:.12e} {v:.12e}" for t, v in zip(time, value)]
+    (tmp_path / "thd.dat").write_text("\n".join(rows) + "\n")
+    assert spectrum.main([str(tmp_path), "--periods", "2"]) == 0
+    assert "thd_db = -40" in capsys.readouterr().out
+
+
+def test_window_outside_record_fails():
+    time, value = sine_record([1.0], periods=1.5)
+    with pytest.raises(MeasureError):
+        spectrum.harmonic_amplitudes(time, value, 10e3, 0.0, 2)
+
+
+def test_part_period_fails():
+    time, value = sine_record([1.0])
+    with pytest.raises(MeasureError):
+        spectrum.harmonic_amplitudes(time, value, 10e3, 0.0, 1.5)
+
+
+# tracking against code
+
+@pytest.mark.parametrize("a32, a8, worst", [(0.52, 8 / 63 + 0.001, 32), (32 / 63, 8 / 63 + 0.03, 8)])
+def test_tracking_error_picks_the_worse_code(a32, a8, worst):
+    error, code = channel.tracking_error({63: 2.0, 32: 2 * a32, 8: 2 * a8})
+    assert code == worst
+    expected = 100 * max(abs(a32 - 32 / 63), abs(a8 - 8 / 63))
+    assert error == pytest.approx(expected)
+
+
+def test_tracking_error_from_a_record(tmp_path, capsys):
+    f0 = 10e3
+    time = np.linspace(0, 400e-6, 40001)
+    amplitude = np.where(time < 150e-6, 25e-6, np.where(time < 280e-6, 12.7e-6, 3.3e-6))
+    value = amplitude * np.sin(2 * np.pi * f0 * time)
+    (tmp_path / "channel.dat").write_text(
+        "time id\n" + "".join(f"{t:.9e} {v:.9e}\n" for t, v in zip(time, value)))
+    (tmp_path / "windows.dat").write_text("code start\n63 40e-6\n32 170e-6\n8 290e-6\n")
+    assert channel.main([str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    expected = 100 * max(abs(12.7 / 25 - 32 / 63), abs(3.3 / 25 - 8 / 63))
+    assert f"track_err_fs = {expected:.6g}" in out
+
+
+def test_tracking_without_full_code_fails():
+    with pytest.raises(MeasureError):
+        channel.tracking_error({32: 1.0, 8: 0.25})
+
+
+def test_missing_windows_fail(tmp_path):
+    (tmp_path / "channel.dat").write_text("time id\n0 0\n1e-4 0\n")
+    assert channel.main([str(tmp_path)]) == 1
+
+
+# device stress
+
+def test_listing_stress_and_margin():
+    devices = stress.parse_show((CASES / "show_listing.txt").read_text())
+    assert len(devices) == 4
+    worst = stress.stress(devices)
+    assert worst["vgs_max_v"][0] == pytest.approx(2.4)
+    assert worst["vds_max_v"] == (pytest.approx(2.5), "n.xdut.xpair.xm1.nsg1")
+    assert worst["vgd_max_v"][0] == pytest.approx(1.6)
+    margin, name = stress.saturation_margin(devices, "n.xdut.xcore.")
+    assert margin == pytest.approx(1 - 0.261828)
+    assert name == "n.xdut.xcore.xm1.nsg1"
+
+
+def test_exclusion_moves_the_worst():
+    devices = stress.parse_show((CASES / "show_listing.txt").read_text())
+    worst = stress.stress(devices, exclude=["xpair"])
+    assert worst["vds_max_v"][0] == pytest.approx(2.3)
+
+
+def test_garbled_listing_fails():
+    text = (CASES / "show_listing.txt").read_text().replace("0.263677", "0.26x677")
+    with pytest.raises(MeasureError):
+        stress.parse_show(text)
+    short = (CASES / "show_listing.txt").read_text().replace("              0.261828", "")
+    with pytest.raises(MeasureError):
+        stress.parse_show(short)
+
+
+def test_cut_names_keep_both_devices():
+    text = (CASES / "show_listing.txt").read_text().replace("n.xdut.xpair.xm2.nsg1", "n.xdut.xcore.xm1.nsg1")
+    devices = stress.parse_show(text)
+    assert len(devices) == 4
+    margin, name = stress.saturation_margin(devices, "n.xdut.xcore.xm1")
+    assert margin == pytest.approx(0.8 - 1.08639)
+
+
+def test_command_line_sets_and_margin(tmp_path, capsys):
+    (tmp_path / "on.txt").write_text((CASES / "show_listing.txt").read_text())
+    arguments = ["--folder", str(tmp_path), "--set", "on=on.txt", "--exclude", "xpair",
+                 "--margin", "margin_core_mv=n.xdut.xcore.:on"]
+    assert stress.main(arguments) == 0
+    out = capsys.readouterr().out
+    assert "on_vds_max_v = 2.3\n" in out
+    assert "margin_core_mv = 738.172\n" in out
+    assert stress.main(arguments + ["--set", "off=missing.txt"]) == 1
+
+
+def test_listing_without_mos_fails():
+    with pytest.raises(MeasureError):
+        stress.parse_show(" Vsource: Independent voltage source\n     device  v1\n        vds  ?????????\n")
+
+
+def test_read_table_rejects_short_rows(tmp_path):
+    (tmp_path / "t.dat").write_text("a b\n1 2\n3\n")
+    with pytest.raises(MeasureError):
+        read_table(tmp_path / "t.dat", ["a", "b"])
