@@ -68,6 +68,24 @@ Pedestal cascode with the real bias bus
    against 103 mV with the block bench's stand-in bias. The margin is set by the S node level against vcn
    and does not depend on the cascode's width. Open.
 
+Bias and DAC
+------------
+
+Dump node floating at code 63
+   At code 63 every unit steers to the outputs, so the dump diode carried no current and the off shunt switches
+   saw the whole 3.6 V from drain to gate at ff_cold. A spare unit on the dump node keeps it biased, and the
+   worst switch voltage is now 2.97 V.
+
+Unit drains high at ss_hot
+   The first rppd values of the cascode gate generators put the unit drains at 0.52 V at tt and 0.57 V at
+   ss_hot. Shorter resistors give 0.46 to 0.55 V over the corners.
+
+Unit currents 3 % low
+   The units carry 9.71 µA instead of 10 µA at tt. About 1 % is the 10 MΩ shunt of the reference source, the
+   rest is channel-length modulation, because the diode at iref is not cascoded (0.88 V against 0.5 V at the
+   units). A cascode would need vcn, which would close a loop that needs start-up. The error is common to
+   every unit, so IX/IY does not move. Left as it is.
+
 Benches and measurement
 -----------------------
 
@@ -78,10 +96,26 @@ Device names cut to 21 characters
 
 Logic devices in the stress figures
    The first stress figures were all 3.3 V, set by the DAC's gate drivers and the bias block's enable
-   switches. Those devices swing rail to rail by design, so the figures now leave them out by name and the
-   datasheet lists them.
+   switches. Those devices swing rail to rail by design, so the figures now leave them out by name. They belong
+   on the datasheet's list of devices that see the whole supply, which is still to be written.
 
 Vectors lost between analyses
    A vector assigned after one analysis belongs to that analysis's plot and vanishes with it, so the common
    mode bench lost its Gm and gmcode's table clashed with the loop variable in the constants plot. Values kept
    across analyses now live in vectors made in the constants plot before the first analysis.
+
+Operating points slow at the cold corners
+   A DC solve per code needed gmin stepping at every code change, because the DAC's drivers flip rail to rail,
+   and took about 10 s a code at ss_cold. A DC sweep of the code through behavioural bit sources was no
+   better: floor() of a node sitting on an integer made the bits chatter. gmcode now steps the code pins and
+   the input in a transient, with 10 ns edges, and reads each settled level. It gives the same figures as the
+   DC solve to five digits at tt.
+
+Transient stopped at code edges
+   With reltol 1e-4 the transients that step the code stopped with "timestep too small", naming node iref, a
+   few nanoseconds after a code edge. The cause was not isolated. reltol 3e-5 with abstol 1e-13 runs through
+   at every corner, and the KLU solver keeps the run time near 80 s.
+
+Common-mode rejection read with the natural logarithm
+   ngspice's log() is the natural logarithm, so the first CMRR figures were 2.3 times too large in dB (159 to
+   256 dB). The bench now takes 20·log10.

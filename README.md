@@ -29,7 +29,27 @@ Section II.
 
 ## Results
 
-RESULTS_TABLE
+The figures come from the whole sign-off run of 2026-12-25 (`.ci/run` in a clean clone, which ran
+`signoff run signoff/seigm.toml` in 4 min 49 s on 8 cores). Every figure is from transistors with the
+schematic netlist. The gain cell is not drawn yet and the model is not built yet, so nothing is from an
+extracted layout or from the model. The verdict was SIGNOFF OPEN: the rows that failed are on the pending list.
+
+| Row | Limit | Worst | Where | From |
+|---|---|---|---|---|
+| function_tt, tracking of codes 32 and 8 against 63 | at most 4 % FS | 0.40 % FS | tt | schematic |
+| function, the same at every corner | at most 4 % FS | 0.55 % FS | ss_hot | schematic |
+| linearity, Gm deviation from the best-fit line, codes 2 to 63 | at most 2 % FS | 0.51 % FS | ss_hot, mismatch sample 1 | schematic |
+| ratio, Gm(63)/Gm(2) | at least 28 | 30.9 | ss_cold | schematic |
+| gm_fs, full-scale Gm | 162.5 to 337.5 µS | 216.8 to 300.0 µS | ss_hot, ff_cold | schematic |
+| thd_code16, 100 mV peak, 10 kHz | at most −40 dB | −49.8 dB | ff_cold | schematic (extracted core not drawn yet) |
+| thd_code63, 100 mV peak, 10 kHz | at most −40 dB | −49.5 dB | ff_cold | schematic (extracted core not drawn yet) |
+| bandwidth, −3 dB at code 63 | at least 10 MHz | 15.2 MHz | ss_hot | schematic (extracted core not drawn yet) |
+| offset, mean and 3 sigma at code 32 | ±15 mV | −11.2 to 11.1 mV | tt, 30 samples | schematic |
+| power at 3.3 V | at most 6 mW | 1.89 mW | tt | schematic |
+| model_agreement | at most 3 % | not measured | | model not built yet |
+| cmrr (stretch) | at least 60 dB | 69.1 dB | tt, mismatch sample 4 | schematic |
+| thd_model, area (stretch) | | not measured | | model and layout not built yet |
+| ratio_mismatch (own row) | at least 28 | 24.4 | ss_cold, mismatch sample 4 | schematic, unmet |
 
 ## Pins
 
