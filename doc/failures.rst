@@ -65,8 +65,8 @@ Cross-path PMOS diode pole
 
 Pedestal cascode with the real bias bus
    In the whole channel at ss_hot the pedestal cascode has 59 mV of margin at the low end of the S current
-   (37 mV before the bias block's resistors were trimmed), against 103 mV with the block bench's stand-in bias. The margin is set by the S node level against vcn
-   and does not depend on the cascode's width. Open.
+   (37 mV before the bias block's resistors were trimmed), against 103 mV with the block bench's stand-in
+   bias. The margin is set by the S node level against vcn and does not depend on the cascode's width. Open.
 
 Bias and DAC
 ------------

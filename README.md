@@ -29,7 +29,7 @@ Section II.
 
 ## Results
 
-The figures come from the whole sign-off run of 2026-12-25 (`.ci/run` in a clean clone, which ran
+The figures come from the whole sign-off run of commit 84fdd9c on 2026-12-25 (`.ci/run` in a clean clone, which ran
 `signoff run signoff/seigm.toml` in 4 min 49 s on 8 cores). Every figure is from transistors with the
 schematic netlist. The gain cell is not drawn yet and the model is not built yet, so nothing is from an
 extracted layout or from the model. The verdict was SIGNOFF OPEN: the rows that failed are on the pending list.
