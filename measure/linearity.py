@@ -40,11 +40,13 @@ def code_linearity(codes, gm, full_code=FULL_CODE, low_code=LOW_CODE):
 
     gm_full = gm[codes == full_code][0]
     gm_low = gm[codes == low_code][0]
+    chord = gm_full - gm_low
     return {
         "dev_pct_fs": 100 * np.max(np.abs(gm - line)) / full_scale,
         "gm_ratio": gm_full / gm_low if gm_low != 0 else float("inf"),
         "gm_fs_us": gm_full * 1e6,
         "intercept_steps": intercept / slope if slope != 0 else float("inf"),
+        "chord_steps": (full_code * gm_low - low_code * gm_full) / chord if chord != 0 else float("inf"),
     }
 
 

@@ -6,7 +6,9 @@ from pathlib import Path
 from measure.table import MeasureError, print_figures
 
 PARAMETERS = ("vds", "vdss", "vgs")
+OPTIONAL = ("vsb",)
 UNKNOWN = "?????????"
+ON_VGS = 0.3
 
 
 def parse_show(text):
@@ -24,15 +26,16 @@ def parse_show(text):
         for parameter in PARAMETERS:
             if parameter not in columns:
                 raise MeasureError(f"no {parameter} row for {names[0]}")
+        present = PARAMETERS + tuple(parameter for parameter in OPTIONAL if parameter in columns)
         for index, name in enumerate(names):
-            values = [columns[parameter][index] for parameter in PARAMETERS]
+            values = [columns[parameter][index] for parameter in present]
             if all(value == UNKNOWN for value in values):
                 continue
             try:
                 numbers = [float(value) for value in values]
             except ValueError:
                 raise MeasureError(f"unreadable values for {name}: {values}")
-            devices.append((name, dict(zip(PARAMETERS, numbers))))
+            devices.append((name, dict(zip(present, numbers))))
 
     for line in text.splitlines():
         tokens = line.split()
@@ -42,7 +45,7 @@ def parse_show(text):
             close()
             names = tokens[1:]
             columns = {}
-        elif names is not None and tokens[0] in PARAMETERS:
+        elif names is not None and tokens[0] in PARAMETERS + OPTIONAL:
             if len(tokens) - 1 != len(names):
                 raise MeasureError(f"{tokens[0]} row has {len(tokens) - 1} values for {len(names)} devices")
             columns[tokens[0]] = tokens[1:]
@@ -71,10 +74,27 @@ def stress(devices, exclude=()):
     return worst
 
 
-def saturation_margin(devices, prefix):
-    chosen = [(name, value) for name, value in devices if name.startswith(prefix)]
+def terminal_peak(devices):
+    """Largest voltage between any two terminals of any device; the body counts where vsb was listed."""
+    def peak(value):
+        vgs, vds = value["vgs"], value["vds"]
+        pairs = [vgs, vds, vgs - vds]
+        if "vsb" in value:
+            vsb = value["vsb"]
+            pairs += [vsb, vds + vsb, vgs + vsb]
+        return max(abs(pair) for pair in pairs)
+    if not devices:
+        raise MeasureError("no device to judge")
+    name, value = max(devices, key=lambda item: peak(item[1]))
+    return peak(value), name
+
+
+def saturation_margin(devices, prefix, on_vgs=ON_VGS):
+    """Smallest vds - vdss of the conducting devices under prefix; dummies and open switches have abs(vgs) < on_vgs."""
+    chosen = [(name, value) for name, value in devices
+              if name.startswith(prefix) and abs(value["vgs"]) >= on_vgs]
     if not chosen:
-        raise MeasureError(f"no device under {prefix}")
+        raise MeasureError(f"no conducting device under {prefix}")
     name, value = min(chosen, key=lambda item: item[1]["vds"] - item[1]["vdss"])
     return value["vds"] - value["vdss"], name
 
@@ -87,7 +107,11 @@ def main(argv=None):
     parser.add_argument("--exclude", action="append", default=[],
                         help="leave out of the voltage figures devices whose name holds this text")
     parser.add_argument("--margin", action="append", default=[], metavar="LABEL=PREFIX:NAME",
-                        help="smallest vds - vdss, in mV, of the devices under PREFIX in set NAME")
+                        help="smallest vds - vdss, in mV, of the conducting devices under PREFIX in set NAME")
+    parser.add_argument("--over-supply", action="append", default=[], metavar="LABEL=NAME",
+                        help="largest terminal voltage of any device in set NAME less the supply, in mV")
+    parser.add_argument("--vdd", type=float, default=None,
+                        help="supply in volts (default: SIGNOFF_VDD)")
     args = parser.parse_args(argv)
     figures = {}
     try:
@@ -113,6 +137,16 @@ def main(argv=None):
                 raise MeasureError(f"bad --margin {item!r}")
             value, device = saturation_margin(sets[name], prefix)
             figures[label] = value * 1e3
+            print(f"# {label} at {device}")
+        for item in args.over_supply:
+            label, _, name = item.partition("=")
+            if name not in sets or not label:
+                raise MeasureError(f"bad --over-supply {item!r}")
+            supply = args.vdd if args.vdd is not None else os.environ.get("SIGNOFF_VDD")
+            if supply is None:
+                raise MeasureError("no supply: give --vdd or set SIGNOFF_VDD")
+            value, device = terminal_peak(sets[name])
+            figures[label] = (value - float(supply)) * 1e3
             print(f"# {label} at {device}")
     except MeasureError as error:
         print(f"stress: {error}", file=sys.stderr)

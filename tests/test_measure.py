@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure import channel, linearity, spectrum, stress
+from measure import channel, linearity, oplog, spectrum, stress
 from measure.table import MeasureError, read_table
 
 CASES = Path(__file__).parent / "cases"
@@ -41,6 +41,15 @@ def test_straight_line_with_offset_gives_ratio_and_intercept():
     assert figures["dev_pct_fs"] == pytest.approx(0, abs=1e-9)
     assert figures["gm_ratio"] == pytest.approx(63.5 / 2.5)
     assert figures["intercept_steps"] == pytest.approx(0.5)
+    assert figures["chord_steps"] == pytest.approx(0.5)
+
+
+def test_chord_intercept_ignores_a_bow_that_vanishes_at_both_ends():
+    # Gm = K(c - 0.8) plus a bow that is zero at codes 2 and 63, so only the chord gives -0.8 exactly
+    bow = 2e-9 * (CODES - 2) * (63 - CODES)
+    figures = linearity.code_linearity(CODES, 4e-6 * (CODES - 0.8) + bow)
+    assert figures["chord_steps"] == pytest.approx(-0.8, abs=1e-9)
+    assert figures["intercept_steps"] > -0.8 + 0.1
 
 
 @pytest.mark.parametrize("first, second", [(0.3e-6, 0.1e-6), (0.1e-6, 0.3e-6)])
@@ -228,3 +237,69 @@ def test_read_table_rejects_short_rows(tmp_path):
     (tmp_path / "t.dat").write_text("a b\n1 2\n3\n")
     with pytest.raises(MeasureError):
         read_table(tmp_path / "t.dat", ["a", "b"])
+
+
+# device voltages with enable low
+
+def test_terminal_peak_counts_the_body():
+    devices = stress.parse_show((CASES / "show_listing_off.txt").read_text())
+    assert len(devices) == 3
+    peak, name = stress.terminal_peak(devices)
+    # xm2: vds 3.1 and vsb 0.5 put 3.6 V from drain to body
+    assert peak == pytest.approx(3.6)
+    assert name == "n.xdut.xcore.xm2.nsg1"
+
+
+@pytest.mark.parametrize("first, second", [(3.3, 2.0), (2.0, 3.3)])
+def test_terminal_peak_in_either_order(first, second):
+    devices = [("a", {"vds": first, "vdss": 0.1, "vgs": 0.0}), ("b", {"vds": second, "vdss": 0.1, "vgs": 0.0})]
+    assert stress.terminal_peak(devices)[0] == pytest.approx(3.3)
+
+
+def test_gate_to_drain_is_counted():
+    devices = [("a", {"vds": -1.9, "vdss": 0.1, "vgs": 1.8})]
+    assert stress.terminal_peak(devices)[0] == pytest.approx(3.7)
+
+
+def test_margin_skips_devices_that_are_off():
+    devices = stress.parse_show((CASES / "show_listing_off.txt").read_text())
+    with pytest.raises(MeasureError):
+        stress.saturation_margin(devices, "n.xdut.xcore.")
+    on = devices + [("n.xdut.xcore.xm3.nsg1", {"vds": 0.5, "vdss": 0.2, "vgs": 0.9})]
+    margin, name = stress.saturation_margin(on, "n.xdut.xcore.")
+    assert margin == pytest.approx(0.3)
+    assert name == "n.xdut.xcore.xm3.nsg1"
+
+
+def test_over_supply_from_the_command_line(tmp_path, capsys, monkeypatch):
+    (tmp_path / "off.txt").write_text((CASES / "show_listing_off.txt").read_text())
+    arguments = ["--folder", str(tmp_path), "--set", "off=off.txt", "--over-supply", "off_stress_mv=off"]
+    assert stress.main(arguments + ["--vdd", "3.3"]) == 0
+    assert "off_stress_mv = 300\n" in capsys.readouterr().out
+    monkeypatch.setenv("SIGNOFF_VDD", "3.6")
+    assert stress.main(arguments) == 0
+    assert "off_stress_mv = 0\n" in capsys.readouterr().out
+    monkeypatch.delenv("SIGNOFF_VDD")
+    assert stress.main(arguments) == 1
+
+
+# operating point fallbacks
+
+def test_fallback_after_the_marker_is_counted():
+    text = (CASES / "oplog.txt").read_text()
+    assert oplog.fallbacks_after(text, "off-state operating point") == 1
+
+
+def test_fallback_before_the_marker_is_not_counted():
+    text = (CASES / "oplog.txt").read_text()
+    cut = text.split("off-state operating point")[0] + "off-state operating point\nNo. of Data Rows : 1\n"
+    assert oplog.fallbacks_after(cut, "off-state operating point") == 0
+
+
+def test_missing_or_repeated_marker_fails(tmp_path):
+    text = (CASES / "oplog.txt").read_text()
+    with pytest.raises(MeasureError):
+        oplog.fallbacks_after(text, "enable low")
+    with pytest.raises(MeasureError):
+        oplog.fallbacks_after(text + "off-state operating point\n", "off-state operating point")
+    assert oplog.main(["--folder", str(tmp_path), "--after", "off-state operating point"]) == 1
