@@ -15,7 +15,7 @@ csource iref 0 1p
 ven enable 0 pulse(0 {vdd} 1u 10n 10n 20u 80u)
 xren enable en 0 rppd w=0.5u l=19.41u
 
-xbias vdd vss iref en vbn vcn vbp vcp vbu vcu vcout seigm_bias
+xbias vdd vss iref en enb vbn vcn vbp vcp vbu vcu vcout seigm_bias
 
 * nmos unit
 xnunit ndrain vbn 0 0 sg13_hv_nmos w=5u l=2u
@@ -28,12 +28,17 @@ xpcas pout vcp pdrain vload sg13_hv_pmos w=10u l=1u
 vpout pout 0 {vdd/2}
 
 * dac unit
-xuunit udrain vbu 0 0 sg13_hv_nmos w=1u l=8u
-xucas uout vcu udrain 0 sg13_hv_nmos w=1u l=2u
+xuunit udrain vbu 0 0 sg13_hv_nmos w=2.5u l=20u
+xucas uout vcu udrain 0 sg13_hv_nmos w=2u l=1u
 vuout uout 0 {vdd/2}
 
+* dac output cascode at full scale
+xocas oout vcout osource 0 sg13_hv_nmos w=25u l=1u
+iosink osource 0 dc 42u
+voout oout 0 {vdd-1.1}
+
 .control
-save i(vdd) i(vnout) i(vpout) i(vuout) v(iref) v(ndrain) v(pdrain) v(udrain) v(vload)
+save i(vdd) i(vnout) i(vpout) i(vuout) v(iref) v(ndrain) v(pdrain) v(udrain) v(osource) v(vload) v(enb)
 tran 20n 40u
 linearize
 
@@ -50,6 +55,9 @@ let in_off = -i(vnout)[off]*1e9
 let ndrain = v(ndrain)[on]
 let pdrop = v(vload)[on] - v(pdrain)[on]
 let udrain = v(udrain)[on]
+let casv = v(osource)[on]
+let enbon = v(enb)[on]
+let enboff = v(enb)[off]
 echo "in_ua = $&in"
 echo "ip_ua = $&ip"
 echo "iu_ua = $&iu"
@@ -60,6 +68,9 @@ echo "in_off_na = $&in_off"
 echo "ndrain_v = $&ndrain"
 echo "pdrop_v = $&pdrop"
 echo "udrain_v = $&udrain"
+echo "cas_v = $&casv"
+echo "enb_on_v = $&enbon"
+echo "enb_off_v = $&enboff"
 .endc
 
 .end

@@ -39,8 +39,9 @@ show all : vds vdss vgs > devices_neg.txt
 destroy all
 alter vip dc = 0
 alter ven dc = 0
+echo "off-state operating point"
 op
-show all : vds vdss vgs > devices_off.txt
+show all : vds vdss vgs vsb > devices_off.txt
 .endc
 
 .end

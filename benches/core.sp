@@ -4,36 +4,65 @@ seigm_core block bench
 vcore vdd 0 {vdd}
 vbench vdd_bench 0 {vdd}
 vcm vcm 0 1.65
+btemp celsius 0 v=temper
+
+* enable: on = 1 runs the core, on = 0 puts en low and every bias net at its off rail
+von on 0 1
+ben en 0 v=v(on)*v(vdd_bench)
+benb enb 0 v=(1-v(on))*v(vdd_bench)
 
 * bias bus stand-in from kit unit devices
-icn vdd_bench vcn 10u
-xcn_diode vcn vcn cn_source 0 sg13_hv_nmos w=5u l=1u
+icn vdd_bench vcn_ref 10u
+xcn_diode vcn_ref vcn_ref cn_source 0 sg13_hv_nmos w=5u l=1u
 vcn_hold cn_source 0 0.5
-ibn vdd_bench vbn 10u
-xbn_cascode vbn vcn bn_drain 0 sg13_hv_nmos w=5u l=1u
-xbn_unit bn_drain vbn 0 0 sg13_hv_nmos w=5u l=2u
-icp vcp 0 10u
-xcp_diode vcp vcp cp_source vdd_bench sg13_hv_pmos w=10u l=1u
+ibn vdd_bench vbn_ref 10u
+xbn_cascode vbn_ref vcn_ref bn_drain 0 sg13_hv_nmos w=5u l=1u
+xbn_unit bn_drain vbn_ref 0 0 sg13_hv_nmos w=5u l=2u
+icp vcp_ref 0 10u
+xcp_diode vcp_ref vcp_ref cp_source vdd_bench sg13_hv_pmos w=10u l=1u
 vcp_hold cp_source 0 {vdd-0.5}
-ibp vbp 0 10u
-xbp_cascode vbp vcp bp_drain vdd_bench sg13_hv_pmos w=10u l=1u
-xbp_unit bp_drain vbp vdd_bench vdd_bench sg13_hv_pmos w=10u l=2u
+ibp vbp_ref 0 10u
+xbp_cascode vbp_ref vcp_ref bp_drain vdd_bench sg13_hv_pmos w=10u l=1u
+xbp_unit bp_drain vbp_ref vdd_bench vdd_bench sg13_hv_pmos w=10u l=2u
+bvbn vbn 0 v=v(on)*v(vbn_ref)
+bvcn vcn 0 v=v(on)*v(vcn_ref)
+bvbp vbp 0 v=v(on)*v(vbp_ref) + (1-v(on))*v(vdd_bench)
+bvcp vcp 0 v=v(on)*v(vcp_ref) + (1-v(on))*v(vdd_bench)
 
-* input currents in uA, set by the control voltages
-vix ix 0 31.5
-vim im 0 0
-xdac_cascode_a sqa vcn dac_a 0 sg13_hv_nmos w=20u l=1u ng=2
-bdac_a dac_a 0 i=1e-6*v(ix)
+* dac stand-in: code units of 10/15 uA through the common output cascode, and ic = 0.8 unit into each input
+* the 1 gohm holds the cascode source while the stand-in carries nothing
+vcode code 0 63
+xdac_cascode_a sqa vcn dac_a 0 sg13_hv_nmos w=20u l=1u
+bdac_a dac_a 0 i=v(on)*v(code)*1e-5/15
+rdac_a dac_a 0 1g
+bic_a vdd_bench sqa i=v(on)*0.8e-5/15
+xdac_cascode_b sqb vcn dac_b 0 sg13_hv_nmos w=20u l=1u
+bdac_b dac_b 0 i=v(on)*v(code)*1e-5/15
+rdac_b dac_b 0 1g
+bic_b vdd_bench sqb i=v(on)*0.8e-5/15
+
+* pair stand-in: im in uA sunk from sqa and sourced into sqb
+* kit devices held off stand in for the drain load of the pair's two pmos copies and its nmos cascode
+vim im 0 dc 0 sin(0 0 100k)
 bpair_a sqa 0 i=1e-6*v(im)
-cpair_a sqa 0 40f
-iac_a sqa 0 dc 0 ac 1
-xdac_cascode_b sqb vcn dac_b 0 sg13_hv_nmos w=20u l=1u ng=2
-bdac_b dac_b 0 i=1e-6*v(ix)
+xpair_copy1_a sqa vdd_bench vdd_bench vdd_bench sg13_hv_pmos w=30u l=3u ng=4
+xpair_copy2_a sqa vdd_bench vdd_bench vdd_bench sg13_hv_pmos w=30u l=3u ng=4
+xpair_cascode_a sqa 0 0 0 sg13_hv_nmos w=30u l=1u ng=6
+xpair_wire_a sqa 0 cparasitic c=30f
 bpair_b sqb 0 i=-1e-6*v(im)
-cpair_b sqb 0 40f
-iac_b sqb 0 dc 0 ac 1 180
+xpair_copy1_b sqb vdd_bench vdd_bench vdd_bench sg13_hv_pmos w=30u l=3u ng=4
+xpair_copy2_b sqb vdd_bench vdd_bench vdd_bench sg13_hv_pmos w=30u l=3u ng=4
+xpair_cascode_b sqb 0 0 0 sg13_hv_nmos w=30u l=1u ng=6
+xpair_wire_b sqb 0 cparasitic c=30f
 
-xdut vdd 0 sqa sqb outp outn vbn vcn vbp vcp seigm_core
+* ac drive, differential for the output and one probe at a time for the node poles
+iac_a sqa 0 dc 0 ac 1
+iac_b sqb 0 dc 0 ac 1 180
+iprobe_sqa 0 sqa dc 0 ac 0
+iprobe_sum 0 xdut.sum_a dc 0 ac 0
+iprobe_cross 0 xdut.cross_a dc 0 ac 0
+
+xdut vdd 0 en enb sqa sqb outp outn vbn vbp vcp seigm_core
 
 * channel loads
 vread_p outp load_p 0
@@ -46,71 +75,139 @@ xload_cap_n load_n vcm cap_cmim w=18.26u l=18.26u
 .options method=gear reltol=1e-4
 
 .control
-save vread_p#branch vread_n#branch ix
-
-* chord gain over ix at im = +-8 uA
-alter vim dc=8
-dc vix 1 31.5 0.5
-let id_plus = (i(vread_p) - i(vread_n))/2
-alter vim dc=-8
-dc vix 1 31.5 0.5
-let id_minus = (i(vread_p) - i(vread_n))/2
-let ix_ua = v(ix)
-let gain = (dc1.id_plus - id_minus)/16e-6
-let ac63 = gain[61]
-let ac32 = gain[30]
-let ac8 = gain[6]
-echo "ac63 = $&ac63"
-set ac63 = $&ac63
-echo "ac32 = $&ac32"
-set ac32 = $&ac32
-echo "ac8 = $&ac8"
-
-* least-squares line gain = k*(ix + ix0)
-let mean_x = mean(ix_ua)
-let mean_g = mean(gain)
-let k_per_ua = mean((ix_ua - mean_x)*(gain - mean_g))/mean((ix_ua - mean_x)*(ix_ua - mean_x))
-let ix0_ua = (mean_g - k_per_ua*mean_x)/k_per_ua
-let g0_step = ix0_ua/0.5
-let fit = k_per_ua*(ix_ua + ix0_ua)
-let bow_pct = 100*vecmax(abs(gain - fit))/(k_per_ua*(31.5 + ix0_ua))
-echo "k_per_ua = $&k_per_ua"
-echo "ix0_ua = $&ix0_ua"
-echo "g0_step = $&g0_step"
-echo "bow_pct = $&bow_pct"
-
-* full scale, im = +-24 uA
-save vread_p#branch vread_n#branch vcore#branch sqa xdut.sum_a xdut.cross_a
-set devices = ( xstack_top.nsg13_hv_pmos xstack_bottom.nsg13_hv_pmos xdiode_a.nsg13_hv_pmos
-+ xstack_a.nsg13_hv_pmos xcopy_a.nsg13_hv_pmos xcopy_cas_a.nsg13_hv_pmos xdiode_b.nsg13_hv_pmos
-+ xstack_b.nsg13_hv_pmos xcopy_b.nsg13_hv_pmos xcopy_cas_b.nsg13_hv_pmos xrep_source.nsg13_hv_pmos
-+ xrep_cascode.nsg13_hv_pmos xcross_diode_a.nsg13_hv_pmos xcross_copy_a.nsg13_hv_pmos
-+ xcross_diode_b.nsg13_hv_pmos xcross_copy_b.nsg13_hv_pmos xstack_sink.nsg13_hv_nmos
-+ xrep_diode.nsg13_hv_nmos xped_a.nsg13_hv_nmos xped_cas_a.nsg13_hv_nmos xped_b.nsg13_hv_nmos
+* devices judged for margin, and the clamps that join them for the off-state voltages
+set analog = ( xstack_top1.nsg13_hv_pmos xstack_top2.nsg13_hv_pmos xstack_bottom1.nsg13_hv_pmos
++ xstack_bottom2.nsg13_hv_pmos xstack_sink.nsg13_hv_nmos xdiode_a1.nsg13_hv_pmos
++ xdiode_a2.nsg13_hv_pmos xstack_a1.nsg13_hv_pmos xstack_a2.nsg13_hv_pmos xcopy_a1.nsg13_hv_pmos
++ xcopy_a2.nsg13_hv_pmos xcopy_cas_a.nsg13_hv_pmos xdiode_b1.nsg13_hv_pmos xdiode_b2.nsg13_hv_pmos
++ xstack_b1.nsg13_hv_pmos xstack_b2.nsg13_hv_pmos xcopy_b1.nsg13_hv_pmos xcopy_b2.nsg13_hv_pmos
++ xcopy_cas_b.nsg13_hv_pmos xrep_source.nsg13_hv_pmos xrep_cascode.nsg13_hv_pmos
++ xrep_diode.nsg13_hv_nmos xcas_source.nsg13_hv_pmos xcas_cascode.nsg13_hv_pmos
++ xcas_diode.nsg13_hv_nmos xped_a.nsg13_hv_nmos xped_cas_a.nsg13_hv_nmos xped_b.nsg13_hv_nmos
 + xped_cas_b.nsg13_hv_nmos xsum_diode_a.nsg13_hv_nmos xdirect_a.nsg13_hv_nmos xcross_a.nsg13_hv_nmos
-+ xsum_diode_b.nsg13_hv_nmos xdirect_b.nsg13_hv_nmos xcross_b.nsg13_hv_nmos )
-alter vix dc=31.5
++ xcross_diode_a.nsg13_hv_pmos xcross_copy_a.nsg13_hv_pmos xsum_diode_b.nsg13_hv_nmos
++ xdirect_b.nsg13_hv_nmos xcross_b.nsg13_hv_nmos xcross_diode_b.nsg13_hv_pmos
++ xcross_copy_b.nsg13_hv_pmos )
+set clamps = ( xoff_stack.nsg13_hv_pmos xoff_copy_a.nsg13_hv_pmos xoff_copy_b.nsg13_hv_pmos
++ xoff_rep.nsg13_hv_pmos xoff_cas.nsg13_hv_pmos xoff_cas_gate.nsg13_hv_nmos xoff_ped_a.nsg13_hv_nmos
++ xoff_ped_b.nsg13_hv_nmos )
+
+* disabled operating point, solved first and from nothing
+alter von dc=0
+alter vcode dc=0
+op
+set off_vmax = 0
+foreach device $analog $clamps
+  let vgs = @n.xdut.{$device}[vgs]
+  let vds = @n.xdut.{$device}[vds]
+  let vsb = @n.xdut.{$device}[vsb]
+  let terminal = vector(6)
+  let terminal[0] = abs(vgs)
+  let terminal[1] = abs(vds)
+  let terminal[2] = abs(vgs - vds)
+  let terminal[3] = abs(vsb)
+  let terminal[4] = abs(vds + vsb)
+  let terminal[5] = abs(vgs + vsb)
+  let largest = vecmax(terminal)
+  if largest > $off_vmax
+    set off_vmax = "$&largest"
+    set off_worst = $device
+  end
+end
+let off_vmax_v = $off_vmax
+echo "off_vmax_v = $&off_vmax_v"
+echo "largest off-state voltage on $off_worst"
+let off_idd_ua = -1e6*i(vcore)
+echo "off_idd_ua = $&off_idd_ua"
+
+* im at 50 and 150 mV from gm1 of this corner: 119 uS at tt, 96 ss_hot, 110 ss_cold, 127 ff_cold
+let supply = v(vdd)
+let celsius_now = v(celsius)
+let gm1_ratio = 1
+if supply > 3.45
+  let gm1_ratio = 127/119
+else
+  if celsius_now > 75
+    let gm1_ratio = 96/119
+  end
+  if celsius_now < 0
+    let gm1_ratio = 110/119
+  end
+end
+let im_chord = 5.95*gm1_ratio
+let im_peak = 17.9*gm1_ratio
+let im_thd = 11.9*gm1_ratio
+set im_chord = "$&im_chord"
+set im_peak = "$&im_peak"
+set im_thd = "$&im_thd"
+echo "im_chord_ua = $&im_chord"
+echo "im_peak_ua = $&im_peak"
+destroy all
+alter von dc=1
+
+* chord gain over codes 0 to 63, in output current per im
+save vread_p#branch vread_n#branch code
+alter vim dc=$im_chord
+dc vcode 0 63 1
+let id_plus = (i(vread_p) - i(vread_n))/2
+alter vim dc=-$im_chord
+dc vcode 0 63 1
+let id_minus = (i(vread_p) - i(vread_n))/2
+let gain = (dc1.id_plus - id_minus)/(2e-6*$im_chord)
+let ac63 = gain[63]
+let ac32 = gain[32]
+let ac8 = gain[8]
+let ac2 = gain[2]
+echo "ac63 = $&ac63"
+echo "ac32 = $&ac32"
+echo "ac8 = $&ac8"
+echo "ac2 = $&ac2"
+set ac32 = "$&ac32"
+set ac63 = "$&ac63"
+
+* intercepts in code steps and bow over codes 2 to 63
+let codes = v(code)
+let g = gain[2,63]
+let c = codes[2,63]
+let mean_c = mean(c)
+let mean_g = mean(g)
+let slope = mean((c - mean_c)*(g - mean_g))/mean((c - mean_c)*(c - mean_c))
+let g0_steps = mean_g/slope - mean_c
+let fit = slope*(c + g0_steps)
+let bow_pct = 100*vecmax(abs(g - fit))/abs(slope*(63 + g0_steps))
+let g0_chord_steps = (63*gain[2] - 2*gain[63])/(gain[63] - gain[2])
+let g0_chord8_steps = (63*gain[8] - 8*gain[63])/(gain[63] - gain[8])
+echo "g0_steps = $&g0_steps"
+echo "g0_chord_steps = $&g0_chord_steps"
+echo "g0_chord8_steps = $&g0_chord8_steps"
+echo "bow_pct = $&bow_pct"
+destroy all
+
+* full scale at code 63, smallest vds - vdsat over the analog devices
+save vread_p#branch vread_n#branch vcore#branch
+alter vcode dc=63
 set margin = 10
 set odd = 0
 foreach sign 1 -1
-  let level = 24*$sign
+  let level = $im_peak*$sign
   alter vim dc=$&level
   op
   let odd = $odd + $sign*(i(vread_p) - i(vread_n))/4
   set odd = "$&odd"
-  foreach device $devices
+  foreach device $analog
     let headroom = @n.xdut.{$device}[vds] - @n.xdut.{$device}[vdss]
     if headroom < $margin
       set margin = "$&headroom"
       set worst = $device
+      set worst_sign = $sign
     end
   end
 end
 let margin_mv = 1000*$margin
-let lin24_pct = 100*(1 - $odd/($ac63*24e-6))
-echo "lin24_pct = $&lin24_pct"
+let lin_fs_pct = 100*(1 - $odd/($ac63*$im_peak*1e-6))
+echo "lin_fs_pct = $&lin_fs_pct"
 echo "margin_mv = $&margin_mv"
-echo "smallest margin in $worst"
+echo "smallest margin in $worst at sign $worst_sign"
 
 * supply current at zero input
 alter vim dc=0
@@ -118,30 +215,88 @@ op
 let idd_ua = -1e6*i(vcore)
 echo "idd_ua = $&idd_ua"
 
-* pole of id at ix = 31.5 uA
-ac dec 40 1e4 1e9
+* code 0 at zero input, where the s nodes sit lowest
+alter vcode dc=0
+op
+set margin = 10
+foreach device $analog
+  let headroom = @n.xdut.{$device}[vds] - @n.xdut.{$device}[vdss]
+  if headroom < $margin
+    set margin = "$&headroom"
+    set worst = $device
+  end
+end
+let margin0_mv = 1000*$margin
+echo "margin0_mv = $&margin0_mv"
+echo "smallest margin at code 0 in $worst"
+alter vcode dc=63
+destroy all
+
+* output pole at code 63
+save vread_p#branch vread_n#branch sqa xdut.sum_a xdut.cross_a
+ac dec 40 1e5 1e9
 let id_mag = abs((i(vread_p) - i(vread_n))/2)
 let relative = id_mag/id_mag[0]
 meas ac pole_hz when relative=0.70711 fall=1
 let pole_mhz = pole_hz/1e6
 echo "pole_mhz = $&pole_mhz"
+destroy all
 
-* node poles: sqa from im, sum from sqa, cross from sum
-let sqa_gain = abs(v(sqa))/abs(v(sqa))[0]
-let sum_gain = abs(v(xdut.sum_a)/v(sqa))/abs(v(xdut.sum_a)/v(sqa))[0]
-let cross_gain = abs(v(xdut.cross_a)/v(xdut.sum_a))/abs(v(xdut.cross_a)/v(xdut.sum_a))[0]
-meas ac sqa_hz when sqa_gain=0.70711 fall=1
-meas ac sum_hz when sum_gain=0.70711 fall=1
-meas ac cross_hz when cross_gain=0.70711 fall=1
+* node poles from the driving-point impedance, one probe at a time
+alter @iac_a[acmag] = 0
+alter @iac_b[acmag] = 0
+alter @iprobe_sqa[acmag] = 1
+ac dec 40 1e5 1e10
+let z = abs(v(sqa))
+let edge = z[0]/sqrt(2)
+meas ac sqa_hz when z=edge fall=1
 let sqa_pole_mhz = sqa_hz/1e6
-let sum_pole_mhz = sum_hz/1e6
-let cross_pole_mhz = cross_hz/1e6
 echo "sqa_pole_mhz = $&sqa_pole_mhz"
+alter @iprobe_sqa[acmag] = 0
+destroy all
+alter @iprobe_sum[acmag] = 1
+ac dec 40 1e5 1e10
+let z = abs(v(xdut.sum_a))
+let edge = z[0]/sqrt(2)
+meas ac sum_hz when z=edge fall=1
+let sum_pole_mhz = sum_hz/1e6
 echo "sum_pole_mhz = $&sum_pole_mhz"
+alter @iprobe_sum[acmag] = 0
+destroy all
+alter @iprobe_cross[acmag] = 1
+ac dec 40 1e5 1e10
+let z = abs(v(xdut.cross_a))
+let edge = z[0]/sqrt(2)
+meas ac cross_hz when z=edge fall=1
+let cross_pole_mhz = cross_hz/1e6
 echo "cross_pole_mhz = $&cross_pole_mhz"
+alter @iprobe_cross[acmag] = 0
+destroy all
 
-* input-referred offset at ix = 16 uA, as im
-alter vix dc=16
+* thd at 100 mV peak, codes 16 and 63, a quasi-static sine at 100 kHz
+alter @vim[sin] = [ 0 $im_thd 100k ]
+foreach code 16 63
+  alter vcode dc=$code
+  tran 10n 10u 0 10n
+  linearize vread_p#branch vread_n#branch
+  let id = (vread_p#branch - vread_n#branch)/2
+  let last = length(id) - 2
+  let period = id[0,$&last]
+  let phase = 2*pi*1e5*time[0,$&last]
+  let fundamental = mean(period*sin(phase))^2 + mean(period*cos(phase))^2
+  let harmonics = 0
+  foreach order 2 3 4 5 6 7 8 9 10
+    let harmonics = harmonics + mean(period*sin($order*phase))^2 + mean(period*cos($order*phase))^2
+  end
+  let thd_db = 10*log10(harmonics/fundamental)
+  echo "thd{$code}_db = $&thd_db"
+  destroy all
+end
+alter @vim[sin] = [ 0 0 100k ]
+
+* offset at code 32, referred to im
+save vread_p#branch vread_n#branch
+alter vcode dc=32
 op
 let im_offset_na = 1e9*(i(vread_p) - i(vread_n))/2/$ac32
 echo "im_offset_na = $&im_offset_na"

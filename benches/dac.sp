@@ -27,15 +27,15 @@ xrcode2 code2 gm2 0 rppd w=0.5u l=19.41u
 xrcode1 code1 gm1 0 rppd w=0.5u l=19.41u
 xrcode0 code0 gm0 0 rppd w=0.5u l=19.41u
 
-xbias vdd vss iref en vbn vcn vbp vcp vbu vcu vcout seigm_bias
-xdac vdd vss en gm5 gm4 gm3 gm2 gm1 gm0 ixa ixb vbu vcu vcout seigm_dac
+xbias vdd vss iref en enb vbn vcn vbp vcp vbu vcu vcout seigm_bias
+xdac vdd vss en enb gm5 gm4 gm3 gm2 gm1 gm0 ixa ixb vbu vcu vcout seigm_dac
 
 * outputs held at the core input level
 vixa ixa 0 {vdd-1.1}
 vixb ixb 0 {vdd-1.1}
 
 .control
-save v(vdd) i(vdd) i(vixa) i(vixb)
+save v(vdd) i(vdd) i(vixa) i(vixb) v(xdac.xunita5_0.mid) v(xdac.casa)
 setplot const
 let code = vector(64)
 let ia = vector(64)
@@ -71,12 +71,15 @@ while k < 64
 end
 setplot const
 
-* least-squares line over codes 0 to 63
-let meanx = mean(code)
-let meany = mean(ia)
-let slope = mean((code - meanx)*(ia - meany))/mean((code - meanx)*(code - meanx))
+* least-squares line over codes 2 to 63
+* ixa carries ix - ic, so code 0 reads -ic and the line has a negative intercept
+let fitcode = code[2,63]
+let fitcurrent = ia[2,63]
+let meanx = mean(fitcode)
+let meany = mean(fitcurrent)
+let slope = mean((fitcode - meanx)*(fitcurrent - meany))/mean((fitcode - meanx)*(fitcode - meanx))
 let offset = meany - slope*meanx
-let deviation = abs(ia - (offset + slope*code))
+let deviation = abs(fitcurrent - (offset + slope*fitcode))
 let inl = 100*vecmax(deviation)/abs(offset + 63*slope)
 
 let ixa63 = ia[63]*1e6
@@ -84,10 +87,11 @@ let ixa32 = ia[32]*1e6
 let ixa8 = ia[8]*1e6
 let ixa2 = ia[2]*1e6
 let ixb63 = ib[63]*1e6
-let leak0 = ia[0]*1e9
-let leakb0 = ib[0]*1e9
-let sides = 100*(ib[63] - ia[63])/ia[63]
 let lsb = slope*1e6
+let ic = -ia[0]*1e6
+let icb = -ib[0]*1e6
+let icratio = ic/lsb
+let sides = (ia[32] - ib[32])*1e9
 echo "ixa63_ua = $&ixa63"
 echo "ixa32_ua = $&ixa32"
 echo "ixa8_ua = $&ixa8"
@@ -95,24 +99,111 @@ echo "ixa2_ua = $&ixa2"
 echo "ixb63_ua = $&ixb63"
 echo "lsb_ua = $&lsb"
 echo "inl_pct_fs = $&inl"
-echo "leak0_na = $&leak0"
-echo "leakb0_na = $&leakb0"
-echo "sides_pct = $&sides"
+echo "ic_ua = $&ic"
+echo "icb_ua = $&icb"
+echo "ic_ratio = $&icratio"
+echo "sides_na = $&sides"
 echo "idd_ua = $&idd"
 
 * code 63 over the output range
-let lowlevel = high - 1.4
+let lowlevel = high - 1.7
 let toplevel = high - 0.8
 dc vixa $&lowlevel $&toplevel 0.05
 let span = -i(vixa)
 let range = 100*(vecmax(span) - vecmin(span))/ixa63*1e6
 echo "range_pct = $&range"
 
-* enable low at code 63
+* devices of both blocks by kind: analog ones are held to the saturation margin
+set analogn = ( xbias.xref xbias.xhelpn xbias.xvcnrep xbias.xvcpsnk xbias.xvbpcsn xbias.xvbpsnk xbias.xvbucsn xbias.xvbusnk xbias.xvcurep xbias.xvcoutrep xdac.xouta xdac.xoutb )
+set analogp = ( xbias.xhelpp xbias.xvcnsrc xbias.xvcprep xbias.xvbptop xbias.xvbpcas xbias.xvbutop xbias.xvbucas xbias.xvcusrc xbias.xvcoutsrc xdac.xdump xdac.xicdiode xdac.xica xdac.xicb )
+set switchn = ( xbias.xeninvn xbias.xoffpass xbias.xoffvbn xbias.xoffvcn xbias.xoffvbpsnk xbias.xoffvbu xbias.xoffvbusnk xbias.xoffvcu xbias.xoffvcout xdac.xoffcasa xdac.xoffcasb )
+set switchp = ( xbias.xeninvp xbias.xoffhelp xbias.xoffvcp xbias.xoffvbp xbias.xoffvbpmid xbias.xoffvbumid xdac.xoffdump xdac.xofficgate )
+foreach unit xkeep xicunit0 xicunit1 xicunit2 xicunit3
+  set analogn = ( $analogn xdac.{$unit}.xsource xdac.{$unit}.xcascode )
+  set switchn = ( $switchn xdac.{$unit}.xoffmid )
+end
+foreach bit 0 1 2 3 4 5
+  set switchp = ( $switchp xdac.xnorp{$bit}a xdac.xnorp{$bit}b xdac.xinvp{$bit} )
+  set switchn = ( $switchn xdac.xnorn{$bit}a xdac.xnorn{$bit}b xdac.xinvn{$bit} xdac.xoffnor{$bit} )
+  foreach side a b
+    set switchn = ( $switchn xdac.xsteer{$side}{$bit} xdac.xshunt{$side}{$bit} )
+    foreach index 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
+      if $index < 2^$bit
+        set analogn = ( $analogn xdac.xunit{$side}{$bit}_{$index}.xsource xdac.xunit{$side}{$bit}_{$index}.xcascode )
+        set switchn = ( $switchn xdac.xunit{$side}{$bit}_{$index}.xoffmid )
+      end
+    end
+  end
+end
+
+* saturation margin at code 63 with the outputs at the bottom of their range
+alter vixa dc = $&lowlevel
+alter vixb dc = $&lowlevel
+op
+let udrain = v(xdac.xunita5_0.mid)
+let casv = v(xdac.casa)
+echo "udrain_v = $&udrain"
+echo "cas_v = $&casv"
+setplot const
+let margin = 10
+foreach device $analogn
+  let present = @n.{$device}.nsg13_hv_nmos[vds] - @n.{$device}.nsg13_hv_nmos[vdss]
+  if present < margin
+    let margin = present
+    set marginat = $device
+  end
+end
+foreach device $analogp
+  let present = @n.{$device}.nsg13_hv_pmos[vds] - @n.{$device}.nsg13_hv_pmos[vdss]
+  if present < margin
+    let margin = present
+    set marginat = $device
+  end
+end
+let marginmv = margin*1e3
+echo "margin_mv = $&marginmv"
+echo "# margin_mv at $marginat"
+
+* enable low at code 0
+alter vcode5 dc = 0
+alter vcode4 dc = 0
+alter vcode3 dc = 0
+alter vcode2 dc = 0
+alter vcode1 dc = 0
+alter vcode0 dc = 0
+let nominal = high - 1.1
+alter vixa dc = $&nominal
+alter vixb dc = $&nominal
 alter ven dc = 0
 op
 let off = -i(vixa)*1e9
 echo "ixa_off_na = $&off"
+
+* largest of vgs, vds, vgd, vsb, vdb and vgb over every device, which must stay within the supply
+setplot const
+let stress = 0
+foreach device $analogn $switchn
+  let vgs = @n.{$device}.nsg13_hv_nmos[vgs]
+  let vds = @n.{$device}.nsg13_hv_nmos[vds]
+  let vsb = @n.{$device}.nsg13_hv_nmos[vsb]
+  let present = max(max(abs(vgs), abs(vds)), max(abs(vgs - vds), max(abs(vsb), max(abs(vsb + vds), abs(vsb + vgs)))))
+  if present > stress
+    let stress = present
+    set stressat = $device
+  end
+end
+foreach device $analogp $switchp
+  let vgs = @n.{$device}.nsg13_hv_pmos[vgs]
+  let vds = @n.{$device}.nsg13_hv_pmos[vds]
+  let vsb = @n.{$device}.nsg13_hv_pmos[vsb]
+  let present = max(max(abs(vgs), abs(vds)), max(abs(vgs - vds), max(abs(vsb), max(abs(vsb + vds), abs(vsb + vgs)))))
+  if present > stress
+    let stress = present
+    set stressat = $device
+  end
+end
+echo "off_vmax_v = $&stress"
+echo "# off_vmax_v at $stressat"
 .endc
 
 .end

@@ -1,5 +1,9 @@
 * supplies, reference, input network and loads around one seigm
 
+.include cells/seigm_bias.spice
+.include cells/seigm_pair.spice
+.include cells/seigm_dac.spice
+.include cells/seigm_core.spice
 .include cells/seigm.spice
 
 vsupply vdd 0 {vdd}

@@ -1,6 +1,8 @@
 seigm_pair block bench
 vsup vdd 0 {vdd}
 vmeas vdd vddp 0
+ven en 0 {vdd}
+venb enb 0 0
 
 * bias bus stand-in, unit devices fed by ideal 10 uA
 ibn vdd vbn 10u
@@ -16,6 +18,12 @@ icp vcp 0 10u
 xcpd vcp vcp cps vdd sg13_hv_pmos w=10u l=1u
 vcps vdd cps 0.5
 
+* off-rail pull-downs and pull-ups, open until the off-state operating point
+roffbn vbn 0 1e15
+roffcn vcn 0 1e15
+roffbp vbp vdd 1e15
+roffcp vcp vdd 1e15
+
 * inputs, 1.65 V common mode, 1 kohm rppd each
 vcm cm 0 1.65
 vdiff ps cm dc 0 ac 0.5
@@ -23,20 +31,23 @@ ediff ns cm ps cm -1
 xrp ps inp 0 rppd w=1u l=3.6u
 xrn ns inn 0 rppd w=1u l=3.6u
 
-* outputs held at vdd - 1.1 V
-vqa qa 0 {vdd-1.1}
-vqb qb 0 {vdd-1.1}
+* squarer loop stand-in: the first cut's loop unit at 20 uA (code 0) or 46.5 uA (code 63)
+iloop loop 0 20u
+xloop loop loop vdd vdd sg13_hv_pmos w=26u l=3.2u ng=2
+eqa qas 0 loop 0 1
+vqa qa qas 0
+eqb qbs 0 loop 0 1
+vqb qb qbs 0
 
 * ac probes for the load and cross-mirror poles
 ida 0 xdut.da dc 0 ac 0
 ina 0 xdut.na dc 0 ac 0
 
-xdut vddp 0 inp inn qa qb vbn vcn vbp vcp seigm_pair
+xdut vddp 0 en enb inp inn qa qb vbn vbp seigm_pair
 
 .control
 save i(vqa) i(vqb) i(vmeas) v(ps) v(ns) v(vdd) v(xdut.da) v(xdut.na)
 op
-let vddv = v(vdd)
 let idd_ua = i(vmeas)*1e6
 let icommon_ua = -(i(vqa)+i(vqb))/2*1e6
 echo "idd_ua = $&idd_ua"
@@ -53,27 +64,51 @@ echo "gm1_us = $&gm1_us"
 echo "vos_mv = $&vos_mv"
 echo "lin150_pct = $&lin150_pct"
 
-* output held at vdd - 1.4 V and vdd - 0.9 V, 150 mV input
-let vq = op1.vddv-1.4
-alter vqa dc = $&vq
-alter vqb dc = $&vq
+* common current at the code 63 loop level
+alter iloop dc = 46.5u
+op
+let icommon63_ua = -(i(vqa)+i(vqb))/2*1e6
+echo "icommon63_ua = $&icommon63_ua"
+
+* change of im at 150 mV from the code 0 to the code 63 loop level
 dc vdiff -0.075 0.075 0.075
-let imlo = -(i(vqa)-i(vqb))/2
-let vq = op1.vddv-0.9
-alter vqa dc = $&vq
-alter vqb dc = $&vq
-dc vdiff -0.075 0.075 0.075
-let imhi = -(i(vqa)-i(vqb))/2
-let dev = abs(vector(4))
-let dev[0] = abs(dc2.imlo[0]/dc1.im[0]-1)
-let dev[1] = abs(dc2.imlo[2]/dc1.im[30]-1)
-let dev[2] = abs(imhi[0]/dc1.im[0]-1)
-let dev[3] = abs(imhi[2]/dc1.im[30]-1)
+let im63 = -(i(vqa)-i(vqb))/2
+let dev = abs(vector(2))
+let dev[0] = abs(im63[0]/dc1.im[0]-1)
+let dev[1] = abs(im63[2]/dc1.im[30]-1)
 let outsat_pct = vecmax(dev)*100
 echo "outsat_pct = $&outsat_pct"
-let vq = op1.vddv-1.1
-alter vqa dc = $&vq
-alter vqb dc = $&vq
+
+* smallest vds - vdsat at 150 mV, both loop levels
+set devices = ( xtail xtail_ref xm1 xm2 xn1d xnc1 xn1a xnc1a xn2d xnc2 xn2b xnc2b xrep_sink xcx_rep )
+set pdevices = ( xtail_src xp1 xp2 xbleed_a xbleed_b xp1b xp2a xp1n xpc1n xp2n xpc2n xrep_load xrep_cas xcx_src )
+set margin = 10
+foreach level 20u 46.5u
+  alter iloop dc = $level
+  foreach input -0.075 0.075
+    alter vdiff dc = $input
+    op
+    foreach device $devices
+      let headroom = @n.xdut.{$device}.nsg13_hv_nmos[vds] - @n.xdut.{$device}.nsg13_hv_nmos[vdss]
+      if headroom < $margin
+        set margin = "$&headroom"
+        set worst = $device
+      end
+    end
+    foreach device $pdevices
+      let headroom = abs(@n.xdut.{$device}.nsg13_hv_pmos[vds]) - abs(@n.xdut.{$device}.nsg13_hv_pmos[vdss])
+      if headroom < $margin
+        set margin = "$&headroom"
+        set worst = $device
+      end
+    end
+  end
+end
+let margin_mv = 1000*$margin
+echo "margin_mv = $&margin_mv"
+echo "smallest margin in $worst"
+alter vdiff dc = 0
+alter iloop dc = 20u
 
 ac dec 20 1e5 1e10
 let imac = mag((i(vqb)-i(vqa))/2)
@@ -100,5 +135,55 @@ let znahalf = zna[0]/sqrt(2)
 meas ac pole_na_hz when zna=znahalf fall=1
 let pole_na_mhz = pole_na_hz/1e6
 echo "pole_na_mhz = $&pole_na_mhz"
+
+* disabled: en low, bias nets on their off rails
+* the stand-in diode keeps 1 nA, because at zero current its own node needs gmin stepping at ss_cold.
+* the run log must not show "Transient op started" after this echo.
+echo "off-state operating point"
+alter ven dc = 0
+let vddv = op1.v(vdd)
+alter venb dc = $&vddv
+alter ibn dc = 0
+alter icn dc = 0
+alter ibp dc = 0
+alter icp dc = 0
+alter roffbn = 1
+alter roffcn = 1
+alter roffbp = 1
+alter roffcp = 1
+alter iloop dc = 1n
+op
+let idd_off_ua = i(vmeas)*1e6
+echo "idd_off_ua = $&idd_off_ua"
+set offn = ( $devices xoff_vcx xoff_tail )
+set offp = ( $pdevices xoff_src xoff_da xoff_db xoff_y1n xoff_y2n xoff_na xoff_nb xoff_rep xoff_vcq )
+let off_vmax_v = 0
+let pass = 0
+foreach type nmos pmos
+  if pass = 0
+    set list = ( $offn )
+  else
+    set list = ( $offp )
+  end
+  let pass = pass + 1
+  foreach device $list
+    let vds = @n.xdut.{$device}.nsg13_hv_{$type}[vds]
+    let vgs = @n.xdut.{$device}.nsg13_hv_{$type}[vgs]
+    let vsb = @n.xdut.{$device}.nsg13_hv_{$type}[vsb]
+    let terminals = vector(6)
+    let terminals[0] = abs(vds)
+    let terminals[1] = abs(vgs)
+    let terminals[2] = abs(vsb)
+    let terminals[3] = abs(vgs-vds)
+    let terminals[4] = abs(vds+vsb)
+    let terminals[5] = abs(vgs+vsb)
+    if vecmax(terminals) > off_vmax_v
+      let off_vmax_v = vecmax(terminals)
+      set offworst = $device
+    end
+  end
+end
+echo "off_vmax_v = $&off_vmax_v"
+echo "largest off-state voltage in $offworst"
 .endc
 .end

@@ -1,4 +1,4 @@
-.subckt seigm_bias vdd vss iref en vbn vcn vbp vcp vbu vcu vcout
+.subckt seigm_bias vdd vss iref en enb vbn vcn vbp vcp vbu vcu vcout
 
 * enable
 xeninvn enb en vss vss sg13_hv_nmos w=1u l=0.6u    $ logic, rated length
@@ -6,7 +6,7 @@ xeninvp enb en vdd vdd sg13_hv_pmos w=2u l=0.5u    $ logic, rated length
 
 * reference diode
 xref iref iref vss vss sg13_hv_nmos w=5u l=2u    $ nmos unit as diode, 10 uA at about 0.9 V keeps the iref pin low
-xpass iref en vbn vss sg13_hv_nmos w=1u l=0.6u    $ switch, rated length, passes a gate voltage only
+xoffpass iref en vbn vss sg13_hv_nmos w=1u l=0.6u    $ switch, rated length, passes a gate voltage only
 xoffvbn vbn enb vss vss sg13_hv_nmos w=1u l=0.6u    $ switch, rated length
 
 * helper current for the cascode gate generators
@@ -33,24 +33,28 @@ xvbpcas vbp vcp vbpmid vdd sg13_hv_pmos w=10u l=1u    $ pmos unit cascode
 xvbpcsn vbp vcn vbpsnk vss sg13_hv_nmos w=5u l=1u    $ nmos unit cascode
 xvbpsnk vbpsnk vbn vss vss sg13_hv_nmos w=5u l=2u    $ nmos unit, 10 uA
 xoffvbp vbp en vdd vdd sg13_hv_pmos w=1u l=0.5u    $ switch, rated length
+xoffvbpmid vbpmid en vdd vdd sg13_hv_pmos w=1u l=0.5u    $ clamp, rated length
+xoffvbpsnk vbpsnk enb vss vss sg13_hv_nmos w=1u l=0.6u    $ clamp, rated length
 
-* dac unit reference, 20 units from one 10 uA pmos unit
+* dac unit reference, 15 units from one 10 uA pmos unit
 xvbutop vbumid vbp vdd vdd sg13_hv_pmos w=10u l=2u    $ pmos unit
 xvbucas vbu vcp vbumid vdd sg13_hv_pmos w=10u l=1u    $ pmos unit cascode
-xvbucsn vbu vcu vbusnk vss sg13_hv_nmos w=1u l=2u m=20    $ 20 dac unit cascodes
-xvbusnk vbusnk vbu vss vss sg13_hv_nmos w=1u l=8u m=20    $ 20 dac units, 0.5 uA each
+xvbucsn vbu vcu vbusnk vss sg13_hv_nmos w=2u l=1u m=15    $ 15 dac unit cascodes
+xvbusnk vbusnk vbu vss vss sg13_hv_nmos w=2.5u l=20u m=15    $ 15 dac units, 0.667 uA each
 xoffvbu vbu enb vss vss sg13_hv_nmos w=1u l=0.6u    $ switch, rated length
+xoffvbumid vbumid en vdd vdd sg13_hv_pmos w=1u l=0.5u    $ clamp, rated length
+xoffvbusnk vbusnk enb vss vss sg13_hv_nmos w=1u l=0.6u    $ clamp, rated length
 
 * dac unit cascode gate
 xvcusrc vcu helper vdd vdd sg13_hv_pmos w=10u l=2u    $ pmos unit, 10 uA
-xvcurep vcu vcu vcures vss sg13_hv_nmos w=1u l=2u m=20    $ replica of 20 dac unit cascodes
-xvcures vcures vss vss rppd w=0.5u l=93.5u    $ 10 uA sets the dac unit drain near 0.5 V
+xvcurep vcu vcu vcures vss sg13_hv_nmos w=2u l=1u m=15    $ replica of 15 dac unit cascodes
+xvcures vcures vss vss rppd w=0.5u l=105u    $ 10 uA sets the dac unit drain near 0.55 V
 xoffvcu vcu enb vss vss sg13_hv_nmos w=1u l=0.6u    $ switch, rated length
 
 * dac output cascode gate
 xvcoutsrc vcout helper vdd vdd sg13_hv_pmos w=10u l=2u    $ pmos unit, 10 uA
-xvcoutrep vcout vcout vcoutres vss sg13_hv_nmos w=6u l=1u    $ current density of the output cascode at full scale, 31.5 uA in 20u
-xvcoutres vcoutres vss vss rppd w=0.5u l=194u    $ 10 uA puts the switch side of the output cascode near 1.0 V
+xvcoutrep vcout vcout vcoutres vss sg13_hv_nmos w=6u l=1u    $ current density of the output cascode at full scale, 42 uA in 25u
+xvcoutres vcoutres vss vss rppd w=0.5u l=165u    $ 10 uA puts the switch side of the output cascode near 0.87 V
 xoffvcout vcout enb vss vss sg13_hv_nmos w=1u l=0.6u    $ switch, rated length
 
 * bus routing

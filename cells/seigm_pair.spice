@@ -1,46 +1,69 @@
-.subckt seigm_pair vdd vss inp inn qa qb vbn vcn vbp vcp
+.subckt seigm_pair vdd vss en enb inp inn qa qb vbn vbp
 
 * tail
-xtail src vbn vss vss sg13_hv_nmos w=40u l=2u ng=8 $ eight vbn units, 80 uA
+* a vbp unit feeds a local diode at half the vbn unit density, so the tail keeps 100 mV above vdsat at ss_hot
+xtail_src tail_gate vbp vdd vdd sg13_hv_pmos w=10u l=2u $ one vbp unit, 10 uA
+xtail_ref tail_gate tail_gate vss vss sg13_hv_nmos w=10u l=2u $ twice the vbn unit width
+xtail src tail_gate vss vss sg13_hv_nmos w=60u l=2u ng=6 $ six times xtail_ref, 60 uA
 
 * input pair
-xm1 da inp src vss sg13_hv_nmos w=19.5u l=5.4u ng=2 $ W/L 3.6 for gm1, 105 um2 for the 1 mV offset share
-xm2 db inn src vss sg13_hv_nmos w=19.5u l=5.4u ng=2 $ matches xm1
+xm1 da inp src vss sg13_hv_nmos w=22.2u l=9u ng=2 $ W/L 2.46 gives gm1 = 119 uS at 30 uA, 200 um2 leaves offset room for the mirrors
+xm2 db inn src vss sg13_hv_nmos w=22.2u l=9u ng=2 $ matches xm1
 
-* pmos loads
-* the reference carries its own cascode so that ya sits at the copy drain level
-xp1 ya da vdd vdd sg13_hv_pmos w=38u l=1.5u ng=4 $ 40 uA at 0.3 V overdrive, area capped by the da pole
-xpc1 da vcp ya vdd sg13_hv_pmos w=40u l=1u ng=4 $ four vcp units at 40 uA, ya near vdd - 0.5 V
-xp2 yb db vdd vdd sg13_hv_pmos w=38u l=1.5u ng=4 $ matches xp1
-xpc2 db vcp yb vdd sg13_hv_pmos w=40u l=1u ng=4 $ matches xpc1
+* pmos diode loads, two replica units each
+xp1 da da vdd vdd sg13_hv_pmos w=10u l=2.1u ng=2 $ 20 uA near 0.5 V overdrive, area capped by the da pole
+xp2 db db vdd vdd sg13_hv_pmos w=10u l=2.1u ng=2 $ matches xp1
 
-* copies of the inp side
-xp1b y1b da vdd vdd sg13_hv_pmos w=38u l=1.5u ng=4 $ copy of xp1, sources I1 into qb
-xpc1b qb vcp y1b vdd sg13_hv_pmos w=40u l=1u ng=4 $ same density as xpc1, so y1b tracks ya
-xp1n y1n da vdd vdd sg13_hv_pmos w=38u l=1.5u ng=4 $ copy of xp1 into the nmos diode
-xpc1n na vcp y1n vdd sg13_hv_pmos w=40u l=1u ng=4 $ same density as xpc1
+* bleed
+* a third of each side's current bypasses the mirrors, and its error cancels in the current common to qa and qb
+xbleed_a da vbp vdd vdd sg13_hv_pmos w=20u l=4u $ vbp unit W/L at twice the length, 10 uA, 80 um2 keeps it out of the offset
+xbleed_b db vbp vdd vdd sg13_hv_pmos w=20u l=4u $ matches xbleed_a
 
-* copies of the inn side
-xp2a y2a db vdd vdd sg13_hv_pmos w=38u l=1.5u ng=4 $ copy of xp2, sources I2 into qa
-xpc2a qa vcp y2a vdd sg13_hv_pmos w=40u l=1u ng=4 $ same density as xpc2, so y2a tracks yb
-xp2n y2n db vdd vdd sg13_hv_pmos w=38u l=1.5u ng=4 $ copy of xp2 into the nmos diode
-xpc2n nb vcp y2n vdd sg13_hv_pmos w=40u l=1u ng=4 $ same density as xpc2
+* uncascoded copies into qa and qb
+xp1b qb da vdd vdd sg13_hv_pmos w=10u l=2.1u ng=2 $ copy of xp1 into qb, drain at the loop level
+xp2a qa db vdd vdd sg13_hv_pmos w=10u l=2.1u ng=2 $ copy of xp2 into qa, drain at the loop level
+
+* cascoded copies into the nmos cross-mirror diodes
+xp1n y1n da vdd vdd sg13_hv_pmos w=10u l=2.1u ng=2 $ copy of xp1
+xpc1n na vcq y1n y1n sg13_hv_pmos w=20u l=1u ng=2 $ two cascode units in their own well, y1n held at the diode level by the replica
+xp2n y2n db vdd vdd sg13_hv_pmos w=10u l=2.1u ng=2 $ copy of xp2
+xpc2n nb vcq y2n y2n sg13_hv_pmos w=20u l=1u ng=2 $ matches xpc1n
+
+* replica for the pmos cascode gate
+xrep_load rep rep vdd vdd sg13_hv_pmos w=5u l=2.1u $ one load unit at 10 uA, same density as xp1
+xrep_cas vcq vcq rep rep sg13_hv_pmos w=10u l=1u $ one cascode unit as diode, own well as in xpc1n
+xrep_sink vcq vbn vss vss sg13_hv_nmos w=5u l=2u $ one vbn unit, 10 uA
 
 * nmos cross mirrors
-xn1d z1 na vss vss sg13_hv_nmos w=22u l=3.4u ng=2 $ 40 uA at 0.38 V overdrive, area capped by the na pole
-xnc1 na vcn z1 vss sg13_hv_nmos w=30u l=1u ng=6 $ 1.5 times unit width lifts z1 for xn1d headroom at ss_hot
-xn1a z1a na vss vss sg13_hv_nmos w=22u l=3.4u ng=2 $ copy of xn1d, sinks I1 from qa
-xnc1a qa vcn z1a vss sg13_hv_nmos w=30u l=1u ng=6 $ same density as xnc1, so z1a tracks z1
-xn2d z2 nb vss vss sg13_hv_nmos w=22u l=3.4u ng=2 $ matches xn1d
-xnc2 nb vcn z2 vss sg13_hv_nmos w=30u l=1u ng=6 $ matches xnc1
-xn2b z2b nb vss vss sg13_hv_nmos w=22u l=3.4u ng=2 $ copy of xn2d, sinks I2 from qb
-xnc2b qb vcn z2b vss sg13_hv_nmos w=30u l=1u ng=6 $ same density as xnc2, so z2b tracks z2
+xn1d z1 na vss vss sg13_hv_nmos w=11u l=4.8u ng=2 $ 20 uA near 0.45 V overdrive, area capped by the na pole
+xnc1 na vcx z1 vss sg13_hv_nmos w=20u l=1u ng=4 $ two replica cascode units, wide for a low vdsat
+xn1a z1a na vss vss sg13_hv_nmos w=11u l=4.8u ng=2 $ copy of xn1d, sinks I1 from qa
+xnc1a qa vcx z1a vss sg13_hv_nmos w=20u l=1u ng=4 $ matches xnc1, so z1a tracks z1
+xn2d z2 nb vss vss sg13_hv_nmos w=11u l=4.8u ng=2 $ matches xn1d
+xnc2 nb vcx z2 vss sg13_hv_nmos w=20u l=1u ng=4 $ matches xnc1
+xn2b z2b nb vss vss sg13_hv_nmos w=11u l=4.8u ng=2 $ copy of xn2d, sinks I2 from qb
+xnc2b qb vcx z2b vss sg13_hv_nmos w=20u l=1u ng=4 $ matches xnc1
+
+* cross-mirror cascode gate
+* z1 must sit between the mirror's vdsat and na less the cascode's vdsat at every corner, about 0.6 V
+xcx_src vcx vbp vdd vdd sg13_hv_pmos w=10u l=2u $ one vbp unit, 10 uA
+xcx_rep vcx vcx cxs vss sg13_hv_nmos w=10u l=1u $ half of xnc1 as diode, 10 uA
+xcx_res cxs vss vss rppd w=0.5u l=108u $ 10 uA puts the replica source near 0.6 V
 
 * off-state clamps
-* na and nb float once the cascodes are off, so these hold them near one threshold while vbn is at vss.
-* in operation vbn sits within 0.2 V of na and they stay in deep subthreshold.
-xcl1 vss vbn na na sg13_hv_pmos w=0.5u l=2u $ minimum current, long to keep leakage low, own well at na
-xcl2 vss vbn nb nb sg13_hv_pmos w=0.5u l=2u $ matches xcl1
+* src goes to vdd so that the pair stays off with its inputs at 1.65 V.
+* na and nb go to vdd so that the mirror devices hold z1, z1a, z2 and z2b at vss.
+xoff_src src en vdd vdd sg13_hv_pmos w=1u l=0.5u $ switch, rated length
+xoff_da da en vdd vdd sg13_hv_pmos w=1u l=0.5u $ switch, rated length
+xoff_db db en vdd vdd sg13_hv_pmos w=1u l=0.5u $ switch, rated length
+xoff_y1n y1n en vdd vdd sg13_hv_pmos w=1u l=0.5u $ switch, rated length
+xoff_y2n y2n en vdd vdd sg13_hv_pmos w=1u l=0.5u $ switch, rated length
+xoff_na na en vdd vdd sg13_hv_pmos w=1u l=0.5u $ switch, rated length
+xoff_nb nb en vdd vdd sg13_hv_pmos w=1u l=0.5u $ switch, rated length
+xoff_rep rep en vdd vdd sg13_hv_pmos w=1u l=0.5u $ switch, rated length
+xoff_vcq vcq en vdd vdd sg13_hv_pmos w=1u l=0.5u $ switch, rated length
+xoff_vcx vcx enb vss vss sg13_hv_nmos w=1u l=0.6u $ switch, rated length
+xoff_tail tail_gate enb vss vss sg13_hv_nmos w=1u l=0.6u $ switch, rated length
 
 * wire loads
 xwire_da da vss cparasitic c=20f $ wire load estimate

@@ -9,6 +9,9 @@ PARAMETERS = ("vds", "vdss", "vgs")
 OPTIONAL = ("vsb",)
 UNKNOWN = "?????????"
 ON_VGS = 0.3
+# a converged operating point holds a node only to about reltol times the supply (3e-5 of 3.6 V in the
+# channel bench), so a figure against the supply is rounded to 0.1 mV
+RESOLUTION_MV = 0.1
 
 
 def parse_show(text):
@@ -146,7 +149,7 @@ def main(argv=None):
             if supply is None:
                 raise MeasureError("no supply: give --vdd or set SIGNOFF_VDD")
             value, device = terminal_peak(sets[name])
-            figures[label] = (value - float(supply)) * 1e3
+            figures[label] = round((value - float(supply)) * 1e3 / RESOLUTION_MV) * RESOLUTION_MV
             print(f"# {label} at {device}")
     except MeasureError as error:
         print(f"stress: {error}", file=sys.stderr)

@@ -283,6 +283,16 @@ def test_over_supply_from_the_command_line(tmp_path, capsys, monkeypatch):
     assert stress.main(arguments) == 1
 
 
+@pytest.mark.parametrize("over, figure", [(4e-5, "0"), (3e-4, "0.3")])
+def test_over_supply_resolution(tmp_path, capsys, over, figure):
+    listing = (CASES / "show_listing_off.txt").read_text().replace(
+        "  3.1\n", f"  {3.1 + over:.9f}\n")
+    (tmp_path / "off.txt").write_text(listing)
+    arguments = ["--folder", str(tmp_path), "--set", "off=off.txt", "--over-supply", "off_stress_mv=off", "--vdd", "3.6"]
+    assert stress.main(arguments) == 0
+    assert f"off_stress_mv = {figure}\n" in capsys.readouterr().out
+
+
 # operating point fallbacks
 
 def test_fallback_after_the_marker_is_counted():
