@@ -1,9 +1,10 @@
 CONFIG := signoff/seigm.toml
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CORNER ?= tt
 BENCH ?= channel
 PYTHON ?= python3
 
-.PHONY: all channel sim deps generated pytest test signoff clean
+.PHONY: all channel sim deps generated layout pytest test signoff crossings clean
 
 all: channel
 
@@ -15,7 +16,7 @@ sim:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 deps:
-	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check pytest numpy
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check pytest numpy klayout
 
 pytest: deps
 	$(PYTHON) -m pytest -q tests
@@ -23,10 +24,29 @@ pytest: deps
 generated:
 	$(PYTHON) cells/seigm_dac.py build/generated/seigm_dac.spice
 
+layout: build/gds/seigm_core.gds
+
+# magic runs the script from the project root and writes build/gds/seigm_core.gds
+build/gds/seigm_core.gds: layout/seigm_core.tcl layout/extblock.py
+	rm -f $@
+	mkdir -p build/gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/seigm_core.tcl < /dev/null
+	test -s $@
+	$(PYTHON) layout/extblock.py $@
+
 test: pytest signoff
 
-signoff: generated
-	signoff run $(CONFIG)
+# both configurations run even when the first fails, and either failure fails the target
+signoff: generated layout
+	status=0; \
+	signoff run signoff/seigm_core.toml || status=1; \
+	signoff run $(CONFIG) || status=1; \
+	exit $$status
+
+# the crossings of the supply, temperature and passive ranges, outside CI
+CROSSINGS := ff_hot_low,ss_cold_high,ss_hot_bcs,ff_cold_wcs
+crossings: generated
+	signoff sim crossings/crossings.toml pair core bias dac g0 --corner $(CROSSINGS) -j 4
 
 clean:
 	rm -rf build
