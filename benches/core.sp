@@ -75,48 +75,11 @@ xload_cap_n load_n vcm cap_cmim w=18.26u l=18.26u
 .options method=gear reltol=1e-4
 
 .control
-* devices judged for margin, and the clamps that join them for the off-state voltages
-set analog = ( xstack_top1.nsg13_hv_pmos xstack_top2.nsg13_hv_pmos xstack_bottom1.nsg13_hv_pmos
-+ xstack_bottom2.nsg13_hv_pmos xstack_sink.nsg13_hv_nmos xdiode_a1.nsg13_hv_pmos
-+ xdiode_a2.nsg13_hv_pmos xstack_a1.nsg13_hv_pmos xstack_a2.nsg13_hv_pmos xcopy_a1.nsg13_hv_pmos
-+ xcopy_a2.nsg13_hv_pmos xcopy_cas_a.nsg13_hv_pmos xdiode_b1.nsg13_hv_pmos xdiode_b2.nsg13_hv_pmos
-+ xstack_b1.nsg13_hv_pmos xstack_b2.nsg13_hv_pmos xcopy_b1.nsg13_hv_pmos xcopy_b2.nsg13_hv_pmos
-+ xcopy_cas_b.nsg13_hv_pmos xrep_source.nsg13_hv_pmos xrep_cascode.nsg13_hv_pmos
-+ xrep_diode.nsg13_hv_nmos xcas_source.nsg13_hv_pmos xcas_cascode.nsg13_hv_pmos
-+ xcas_diode.nsg13_hv_nmos xped_a.nsg13_hv_nmos xped_cas_a.nsg13_hv_nmos xped_b.nsg13_hv_nmos
-+ xped_cas_b.nsg13_hv_nmos xsum_diode_a.nsg13_hv_nmos xdirect_a.nsg13_hv_nmos xcross_a.nsg13_hv_nmos
-+ xcross_diode_a.nsg13_hv_pmos xcross_copy_a.nsg13_hv_pmos xsum_diode_b.nsg13_hv_nmos
-+ xdirect_b.nsg13_hv_nmos xcross_b.nsg13_hv_nmos xcross_diode_b.nsg13_hv_pmos
-+ xcross_copy_b.nsg13_hv_pmos )
-set clamps = ( xoff_stack.nsg13_hv_pmos xoff_copy_a.nsg13_hv_pmos xoff_copy_b.nsg13_hv_pmos
-+ xoff_rep.nsg13_hv_pmos xoff_cas.nsg13_hv_pmos xoff_cas_gate.nsg13_hv_nmos xoff_ped_a.nsg13_hv_nmos
-+ xoff_ped_b.nsg13_hv_nmos )
-
 * disabled operating point, solved first and from nothing
 alter von dc=0
 alter vcode dc=0
 op
-set off_vmax = 0
-foreach device $analog $clamps
-  let vgs = @n.xdut.{$device}[vgs]
-  let vds = @n.xdut.{$device}[vds]
-  let vsb = @n.xdut.{$device}[vsb]
-  let terminal = vector(6)
-  let terminal[0] = abs(vgs)
-  let terminal[1] = abs(vds)
-  let terminal[2] = abs(vgs - vds)
-  let terminal[3] = abs(vsb)
-  let terminal[4] = abs(vds + vsb)
-  let terminal[5] = abs(vgs + vsb)
-  let largest = vecmax(terminal)
-  if largest > $off_vmax
-    set off_vmax = "$&largest"
-    set off_worst = $device
-  end
-end
-let off_vmax_v = $off_vmax
-echo "off_vmax_v = $&off_vmax_v"
-echo "largest off-state voltage on $off_worst"
+show all : vds vdss vgs vsb > core_off.txt
 let off_idd_ua = -1e6*i(vcore)
 echo "off_idd_ua = $&off_idd_ua"
 
@@ -186,7 +149,6 @@ destroy all
 * full scale at code 63, smallest vds - vdsat over the analog devices
 save vread_p#branch vread_n#branch vcore#branch
 alter vcode dc=63
-set margin = 10
 set odd = 0
 foreach sign 1 -1
   let level = $im_peak*$sign
@@ -194,20 +156,14 @@ foreach sign 1 -1
   op
   let odd = $odd + $sign*(i(vread_p) - i(vread_n))/4
   set odd = "$&odd"
-  foreach device $analog
-    let headroom = @n.xdut.{$device}[vds] - @n.xdut.{$device}[vdss]
-    if headroom < $margin
-      set margin = "$&headroom"
-      set worst = $device
-      set worst_sign = $sign
-    end
+  if $sign > 0
+    show all : vds vdss vgs > core_plus.txt
+  else
+    show all : vds vdss vgs > core_minus.txt
   end
 end
-let margin_mv = 1000*$margin
 let lin_fs_pct = 100*(1 - $odd/($ac63*$im_peak*1e-6))
 echo "lin_fs_pct = $&lin_fs_pct"
-echo "margin_mv = $&margin_mv"
-echo "smallest margin in $worst at sign $worst_sign"
 
 * supply current at zero input
 alter vim dc=0
@@ -218,17 +174,7 @@ echo "idd_ua = $&idd_ua"
 * code 0 at zero input, where the s nodes sit lowest
 alter vcode dc=0
 op
-set margin = 10
-foreach device $analog
-  let headroom = @n.xdut.{$device}[vds] - @n.xdut.{$device}[vdss]
-  if headroom < $margin
-    set margin = "$&headroom"
-    set worst = $device
-  end
-end
-let margin0_mv = 1000*$margin
-echo "margin0_mv = $&margin0_mv"
-echo "smallest margin at code 0 in $worst"
+show all : vds vdss vgs > core_zero.txt
 alter vcode dc=63
 destroy all
 

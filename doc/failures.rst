@@ -28,8 +28,31 @@ Floating mirror nodes with enable low
 
 Random current common to sqa and sqb
    The first sizing gave 0.47 µA sigma of DC current common to both outputs at tt. Copies enlarged up to the
-   limit that the 60 MHz node poles allow bring it to 0.40 µA. This is still far above the 0.13 µA that
-   breaks Gm(63)/Gm(2) ≥ 28, and it stays open (case S1 of the design review).
+   limit that the 60 MHz node poles allow brought it to 0.40 µA, far above the 0.13 µA that breaks
+   Gm(63)/Gm(2) ≥ 28 (case S1 of the design review). The plan was revised: the mirrors now carry less
+   current at more overdrive, IU is larger and the intercept is centred below zero by IC (entries below).
+
+Mirror matching at the revised sizes
+   The plan's first sizing (pair 104 µm², PMOS loads 18/1.9 µm in three fingers, NMOS mirror 14/4 µm at
+   30 µA) gave 0.21 µA of common current and 2.5 mV of mirror offset over 30 samples, and plain mirrors at
+   the edge of the 38 MHz pole budget gave 0.173 µA and 2.07 mV. A bleed of 10 µA from a long vbp-biased
+   PMOS at each pair drain takes DC out of the mirrors, and its own error cancels in the common current:
+   0.129 µA and 1.69 mV. Resistor degeneration of the cross mirror was left out, because rppd mismatch
+   includes an absolute width and length term that needs hundreds of µm² to reach 0.1 %.
+
+Tail of vbn units at ss_hot
+   Six vbn units as the tail left 76 to 80 mV of margin at ss_hot, because the pair's 1.27 V of Vgs puts its
+   source at 0.38 V and a vbn-density device needs 0.30 V there. The tail is now six copies of a local diode
+   at half the vbn density, fed by one vbp unit, and keeps at least 140 mV.
+
+Replica sink at ss_cold
+   The sink of the replica that biases the cascoded copies had 116 mV of margin at ss_cold, because body
+   effect raised the PMOS cascodes' source-gate voltage to 1.46 V with their wells at vdd. The cascodes and
+   the replica cascode now sit in their own wells tied to their sources.
+
+Cross-mirror cascode at ss_hot
+   On its own bias the NMOS cross-mirror cascode had 93 mV on the low-current side at the 150 mV peak at
+   ss_hot. It was made twice as wide and its bias resistor shortened from 112 to 108 µm.
 
 Gain cell
 ---------
@@ -64,9 +87,28 @@ Cross-path PMOS diode pole
    to 89 MHz.
 
 Pedestal cascode with the real bias bus
-   In the whole channel at ss_hot the pedestal cascode has 59 mV of margin at the low end of the S current
+   In the whole channel at ss_hot the pedestal cascode had 59 mV of margin at the low end of the S current
    (37 mV before the bias block's resistors were trimmed), against 103 mV with the block bench's stand-in
-   bias. The margin is set by the S node level against vcn and does not depend on the cascode's width. Open.
+   bias, because the margin is set by the S node level against vcn. The cascode gate now comes from its own
+   replica (a vbp unit into one cascode finger over rppd), which holds the sink drains near 0.55 V.
+
+Pedestal sink and cascode on the own bias
+   With the new bias at a 0.45 V drain target the sink had 95 mV at ss_hot, and at 0.55 V the cascode had
+   69 mV at code 0 with no input, where node S sits lowest. A bias resistor of 88 µm gives 126 mV at code 0
+   and 138 mV on the sink at code 63.
+
+Random intercept of the first loop sizes
+   At x = 2.1 the core's own chord intercept had 0.105 step sigma, set by the I2 copy against its diode, and
+   nearly half of that was the kit's length mismatch, which is drawn once per instance. Every loop device is
+   now two instances of one unit (12.2/3 µm), which also suits the common-centroid layout: 0.078 step.
+
+Node sqa at ss_hot
+   With a stand-in of the pair's real output devices, node sqa sat at 25.4 MHz at ss_hot. The loop unit went
+   from L = 3.2 to 3 µm at the same W/L and the copy cascode from eight to four units: 30.1 MHz.
+
+Core offset at the revised currents
+   The first-cut sizes gave 429 nA sigma of input-referred current at code 32. Pedestal sinks at L = 6 µm and
+   the cross-path PMOS mirror at 6/1.5 µm bring it to 381 nA.
 
 Bias and DAC
 ------------
@@ -84,10 +126,55 @@ Unit currents 3 % low
    The units carry 9.71 µA instead of 10 µA at tt. About 1 % is the 10 MΩ shunt of the reference source, the
    rest is channel-length modulation, because the diode at iref is not cascoded (0.88 V against 0.5 V at the
    units). A cascode would need vcn, which would close a loop that needs start-up. The error is common to
-   every unit, so IX/IY does not move. Left as it is.
+   every unit, so IX/IY does not move, and IU reads 0.6475 µA at tt (2.9 % low). Left as it is.
+
+Output cascode at ss_hot
+   With the vcout replica resistor at 180 µm the DAC's output cascode kept 129 mV at vdd − 1.6 V and about
+   30 mV at vdd − 1.7 V, the lowest that the loop diode reaches at ss_cold. A 165 µm resistor gives 116 mV.
+
+Nodes floating with enable low
+   vbumid and vbpsnk in the bias block, the DAC's common cascode sources, the dump node, the IC gate and the
+   internal node of every unit floated with enable low, and the channel's disabled operating point needed
+   the transient fallback. Each now has a clamp, and the drivers became NOR gates of the code bit and enb,
+   so with enable low every steering switch is on and ties the unit drains to the clamped cascode sources.
+   In the pair every inner node (tail, loads, copies, cross mirror and its biases) has a clamp as well, and
+   the whole channel's disabled operating point converges by gmin stepping at every corner.
+
+Drawn gain cell
+---------------
+
+Metal2 between gate bars and strips
+   The kit's MOS generator with full via coverage draws metal2 source and drain strips that end 0.15 µm
+   from the merged metal2 gate bar (M2.b). Strips are drawn at 90 % coverage.
+
+Lone via pads
+   A via2 or via3 of 0.3 µm with no wire on one side is under the metal area rule (M3.d, M4.d). Vias that
+   start or end a jog are 0.4 µm stacks.
+
+Via over a multi-finger gate bar
+   Above a source or drain strip a merged gate bar is only 0.2 µm tall, and a via there left a metal2 notch.
+   Gate vias sit over the middle of a finger.
+
+Enable clamps too short for two tracks
+   At W = 1 µm a clamp's strips hold only one via, so its drain and source tracks crossed. The clamps of the
+   core are 2 µm wide in both views.
+
+Resistors without EXTBlock
+   Magic writes rppd without the EXTBlock layer, and without it the extraction takes the body for plain
+   poly. layout/extblock.py adds EXTBlock over every PolyRes shape of the written GDS.
 
 Benches and measurement
 -----------------------
+
+Device names in the extracted core
+   The core bench read each device by its schematic name, which the extraction renumbers, so it stopped on
+   the drawn core. It now writes ngspice's device listings and takes its margins and off-state voltages
+   from them, as the channel bench does. Margins skip devices with abs(Vgs) under 0.3 V, so dummies and
+   open switches do not count.
+
+Off-state figure at the solver's resolution
+   The first off-state figure read 8.6 nV over the supply at ff_cold, at a NOR gate's PMOS. A converged
+   operating point holds a node only to about reltol times the supply, so the figure is rounded to 0.1 mV.
 
 Device names cut to 21 characters
    ngspice's device listing cuts instance names to 21 characters, so the DAC units' source and cascode

@@ -107,6 +107,8 @@ def main(argv=None):
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--set", action="append", required=True, metavar="NAME=FILE,FILE",
                         help="listings judged together; figures are prefixed with NAME")
+    parser.add_argument("--within", default="",
+                        help="judge only devices whose name starts with this, as n.xdut. for a block bench")
     parser.add_argument("--exclude", action="append", default=[],
                         help="leave out of the voltage figures devices whose name holds this text")
     parser.add_argument("--margin", action="append", default=[], metavar="LABEL=PREFIX:NAME",
@@ -128,7 +130,10 @@ def main(argv=None):
                 path = Path(args.folder) / file
                 if not path.is_file():
                     raise MeasureError(f"{path}: no such file")
-                sets[name] += parse_show(path.read_text())
+                sets[name] += [device for device in parse_show(path.read_text())
+                               if device[0].startswith(args.within)]
+            if not sets[name]:
+                raise MeasureError(f"no device under {args.within!r} in set {name}")
         for name, devices in sets.items():
             for label, (value, device) in stress(devices, args.exclude).items():
                 figures[f"{name}_{label}"] = value

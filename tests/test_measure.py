@@ -313,3 +313,12 @@ def test_missing_or_repeated_marker_fails(tmp_path):
     with pytest.raises(MeasureError):
         oplog.fallbacks_after(text + "off-state operating point\n", "off-state operating point")
     assert oplog.main(["--folder", str(tmp_path), "--after", "off-state operating point"]) == 1
+
+
+def test_within_keeps_one_block(tmp_path, capsys):
+    (tmp_path / "on.txt").write_text((CASES / "show_listing.txt").read_text())
+    arguments = ["--folder", str(tmp_path), "--set", "on=on.txt", "--within", "n.xdut.xcore."]
+    assert stress.main(arguments) == 0
+    out = capsys.readouterr().out
+    assert "on_vds_max_v = 2.3\n" in out
+    assert stress.main(["--folder", str(tmp_path), "--set", "on=on.txt", "--within", "n.xdut.xdac."]) == 1
