@@ -40,6 +40,12 @@ Mirror matching at the revised sizes
    0.129 µA and 1.69 mV. Resistor degeneration of the cross mirror was left out, because rppd mismatch
    includes an absolute width and length term that needs hundreds of µm² to reach 0.1 %.
 
+Cross mirror at the crossings
+   With best-case resistors at 125 C the cross mirror's diode had 15.1 mV of margin (ss_hot_bcs) and
+   23.6 mV (ff_hot_low), because its drain is set by a 10 µA unit through rppd while its Vdsat does not
+   follow the resistor. A 116 µm bias resistor balances the diode against the cascode: 53.3 mV at the worst
+   of eight corners. Open in part, see Crossings.
+
 Tail of vbn units at ss_hot
    Six vbn units as the tail left 76 to 80 mV of margin at ss_hot, because the pair's 1.27 V of Vgs puts its
    source at 0.38 V and a vbn-density device needs 0.30 V there. The tail is now six copies of a local diode
@@ -96,6 +102,11 @@ Pedestal sink and cascode on the own bias
    With the new bias at a 0.45 V drain target the sink had 95 mV at ss_hot, and at 0.55 V the cascode had
    69 mV at code 0 with no input, where node S sits lowest. A bias resistor of 88 µm gives 126 mV at code 0
    and 138 mV on the sink at code 63.
+
+Pedestal sink at the crossings
+   With best-case resistors at 125 C the pedestal sinks keep 79.2 mV (ss_hot_bcs) and 82.3 mV
+   (ff_hot_low). Both ends of the sink follow rppd and its Vdsat does not, and below node S the sink and
+   its cascode share about 0.45 V at code 0. Open, see Crossings.
 
 Random intercept of the first loop sizes
    At x = 2.1 the core's own chord intercept had 0.105 step sigma, set by the I2 copy against its diode, and
