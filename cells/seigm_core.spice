@@ -74,5 +74,15 @@ xoff_cas_gate cas_gate enb vss vss sg13_hv_nmos w=2u l=0.6u $ switch, rated leng
 xoff_ped_a ped_a enb vss vss sg13_hv_nmos w=2u l=0.6u $ switch, rated length
 xoff_ped_b ped_b enb vss vss sg13_hv_nmos w=2u l=0.6u $ switch, rated length
 
+* mirror nodes, which otherwise sit on diodes at zero current and leave the disabled operating point to leakage
+xoff_sqa sqa en vdd vdd sg13_hv_pmos w=2u l=0.5u $ switch, rated length
+xoff_sqb sqb en vdd vdd sg13_hv_pmos w=2u l=0.5u $ switch, rated length
+xoff_mid stack_mid en vdd vdd sg13_hv_pmos w=2u l=0.5u $ switch, rated length
+xoff_cross_a cross_a en vdd vdd sg13_hv_pmos w=2u l=0.5u $ switch, rated length
+xoff_cross_b cross_b en vdd vdd sg13_hv_pmos w=2u l=0.5u $ switch, rated length
+xoff_sum_a sum_a enb vss vss sg13_hv_nmos w=2u l=0.6u $ switch, rated length
+xoff_sum_b sum_b enb vss vss sg13_hv_nmos w=2u l=0.6u $ switch, rated length
+xoff_rep_gate rep_gate enb vss vss sg13_hv_nmos w=2u l=0.6u $ switch, rated length
+
 
 .ends

@@ -117,6 +117,13 @@ Node sqa at ss_hot
    With a stand-in of the pair's real output devices, node sqa sat at 25.4 MHz at ss_hot. The loop unit went
    from L = 3.2 to 3 µm at the same W/L and the copy cascode from eight to four units: 30.1 MHz.
 
+Disabled operating point at ss_cold
+   In the first whole run of the revised channel the operating point with enable low needed ngspice's
+   transient fallback at ss_cold. The core's mirror nodes (sqa, sqb, stack_mid, sum_a, sum_b, cross_a,
+   cross_b and rep_gate) sat on diodes at zero current, held only by leakage, which at −40 C is too small
+   for gmin stepping. A clamp on stack_mid alone was enough at ss_cold, and every one of these nodes now has
+   a clamp, drawn as well.
+
 Core offset at the revised currents
    The first-cut sizes gave 429 nA sigma of input-referred current at code 32. Pedestal sinks at L = 6 µm and
    the cross-path PMOS mirror at 6/1.5 µm bring it to 381 nA.

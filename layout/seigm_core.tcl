@@ -95,6 +95,31 @@ proc diode {name k} {
     rect metal3 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$gx + 0.15}] [expr {$g + 0.15}]
 }
 
+# enable clamp, 2 um wide: drain track to the line at drain, source and ring to the line at rail, and the
+# gate to the line at gate or, with no gate line, up to metal4 at x + 0.3 for a jog drawn by the caller
+proc clamp {name type x y drain rail {gate ""}} {
+    set l [expr {$type eq "sg13_hv_pmos" ? 0.5 : 0.6}]
+    device $name $type $x $y 2 $l 1
+    set d [expr {$y - 0.45}]
+    set s [expr {$y + 0.45}]
+    drop $name 0 $d
+    track $d [strip $name 0] $drain
+    up $drain $d
+    drop $name 1 $s
+    tie $name 1 $s
+    track $s [expr {min($rail, [strip $name 1])}] [expr {max($rail, [ring $name 1])}]
+    up $rail $s
+    set g [bar $name 1]
+    via via2 $x $g
+    if {$gate eq ""} {
+        rect metal3 [expr {$x - 0.15}] [expr {$g - 0.15}] [expr {$x + 0.45}] [expr {$g + 0.15}]
+        up [expr {$x + 0.3}] $g
+    } else {
+        track $g $gate $x
+        up $gate $g
+    }
+}
+
 proc name {net layer x y} {
     box [expr {$x - 0.1}]um [expr {$y - 0.1}]um [expr {$x + 0.1}]um [expr {$y + 0.1}]um
     label $net c $layer
@@ -267,42 +292,26 @@ foreach {source cascode top gate y0} {xrep_source xrep_cascode rep_top rep_gate 
 
 # enable clamps of the pmos nodes, drain strip on the left
 foreach {name drain y} {xoff_rep rep_top 98.5 xoff_cas cas_top 92.55 xoff_stack stack_gate 87.17 xoff_copy_a copy_a 81.8} {
-    device $name sg13_hv_pmos $x $y 2 0.5 1
-    set d [expr {$y - 0.45}]
-    set s [expr {$y + 0.45}]
-    drop $name 0 $d
-    track $d $line($drain) [strip $name 0]
-    up $line($drain) $d
-    drop $name 1 $s
-    tie $name 1 $s
-    track $s [strip $name 1] $left(vdd)
-    up $left(vdd) $s
-    set g [bar $name 1]
-    via via2 $x $g
-    track $g $line(en) $x
-    up $line(en) $g
+    clamp $name sg13_hv_pmos $x $y $line($drain) $left(vdd) $line(en)
 }
+clamp xoff_sqa sg13_hv_pmos $x 74.5 $left(sqa) $left(vdd) $line(en)
+riser $left(sqa) 74.05 76.8
 track 76.8 $line(copy_a) $left(copy_a)
 up $line(copy_a) 76.8
 riser $line(copy_a) 76.8 81.35
-riser $line(en) 83.02 99.72
+riser $line(en) 75.72 99.72
 riser $line(vcp) 99.78 130.78
 riser $line(rep_top) 94 147.2
 riser $line(cas_top) 87.5 119.2
 riser $line(vbp) 116.3 145
 
-# the right enable clamp
-device xoff_copy_b sg13_hv_pmos 58.5 81.8 2 0.5 1
-drop xoff_copy_b 0 81.35
-track 81.35 $right(copy_b) [strip xoff_copy_b 0]
-up $right(copy_b) 81.35
-drop xoff_copy_b 1 82.25
-tie xoff_copy_b 1 82.25
-track 82.25 $right(vdd) [ring xoff_copy_b 1]
-up $right(vdd) 82.25
-via via2 58.5 83.02
-track 83.02 $line(en) 58.5
-
+# enable clamps on the right of the array, gates jogged down to the enable track
+clamp xoff_copy_b sg13_hv_pmos 58.5 81.8 $right(copy_b) $right(vdd) $line(en)
+clamp xoff_mid sg13_hv_pmos 58.5 88 $right(stack_mid) $right(vdd)
+clamp xoff_sqb sg13_hv_pmos 58.5 94 $right(sqb) $right(vdd)
+track 83.02 58.5 58.8
+up 58.8 83.02
+riser 58.8 83.02 [bar xoff_sqb 1]
 
 # cross-path pmos mirrors
 set y 62
@@ -411,6 +420,16 @@ ptie 9.4 41.64 9.76 52.36
 ptie 58.24 41.64 58.6 52.36
 
 
+# enable clamps of the cross-path diodes, between the cross-path mirrors and the copy cascodes
+clamp xoff_cross_a sg13_hv_pmos 25.0 69.6 $line(cross_a) $left(vdd)
+clamp xoff_cross_b sg13_hv_pmos 43.0 69.6 $line(cross_b) $right(vdd)
+foreach x0 {25.3 43.3} {
+    riser $x0 [bar xoff_cross_a 1] 83.02
+    up $x0 83.02
+}
+riser $line(cross_a) 65.22 69.15
+riser $line(cross_b) 65.22 69.15
+
 # iy sink and the nmos enable clamps, left column
 set line(enb) 1.6
 set line(ped_a) 11.8
@@ -426,23 +445,11 @@ up $line(vss_left) 64.6
 set g [bar xstack_sink -1]
 foreach k {0 1} { via via2 [finger xstack_sink $k] $g }
 track $g 2.8 [finger xstack_sink 1]
-foreach {name drain y} {xoff_cas_gate cas_gate 57 xoff_ped_a ped_a 52 xoff_ped_b ped_b 47} {
-    device $name sg13_hv_nmos $x $y 2 0.6 1
-    set d [expr {$y - 0.45}]
-    set s [expr {$y + 0.45}]
-    drop $name 0 $d
-    track $d [strip $name 0] $line($drain)
-    up $line($drain) $d
-    drop $name 1 $s
-    tie $name 1 $s
-    track $s [strip $name 1] $line(vss_left)
-    up $line(vss_left) $s
-    set g [bar $name 1]
-    via via2 $x $g
-    track $g $line(enb) $x
-    up $line(enb) $g
+foreach {name drain y} {xoff_cas_gate cas_gate 57 xoff_ped_a ped_a 52 xoff_ped_b ped_b 47 xoff_rep_gate rep_gate 42} {
+    clamp $name sg13_hv_nmos $x $y $line($drain) $line(vss_left) $line(enb)
 }
-riser $line(enb) 48.22 58.22
+clamp xoff_sum_a sg13_hv_nmos $x 37 $left(sum_a) $line(vss_left) $line(enb)
+riser $line(enb) 38.22 58.22
 
 # pedestal cascodes and their bias diode
 set y 30
@@ -551,6 +558,7 @@ riser $line(ped_a) [expr {-34 + 10.8}] 51.55
 riser $line(ped_b) [expr {-34 + 9.6}] 46.55
 riser $line(vss_left) -34 64.6
 riser $line(vss_right) 26.4 45.0
+clamp xoff_sum_b sg13_hv_nmos 55.5 38.5 $right(sum_b) $line(vss_right) $line(enb)
 up $line(vss_right) 45.0
 
 # substrate ties around the pedestal rows
