@@ -30,8 +30,9 @@ layout: build/gds/seigm_core.gds
 build/gds/seigm_core.gds: layout/seigm_core.tcl layout/extblock.py
 	rm -f $@
 	mkdir -p build/gds
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/seigm_core.tcl < /dev/null
-	test -s $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/seigm_core.tcl < /dev/null > build/gds/magic.log 2>&1 \
+		|| { tail -20 build/gds/magic.log; exit 1; }
+	test -s $@ || { tail -20 build/gds/magic.log; exit 1; }
 	$(PYTHON) layout/extblock.py $@
 
 test: pytest signoff
