@@ -41,6 +41,13 @@ proc ring {name side} {
     expr {$x + $side * ($nf * ($l + 0.38) / 2.0 + 0.57)}
 }
 
+# metal3 tracks of a device row, 1.2 um apart from 4.8 um below its middle, in the order given
+proc slots {y nets} {
+    foreach net $nets offset {-4.8 -3.6 -2.4 -1.2 0 1.2 2.4} {
+        set ::slot($net) [expr {$y + $offset}]
+    }
+}
+
 proc centre {name} { lindex $::geometry($name) 0 }
 
 # middle of finger k, where a gate bar takes a via
@@ -157,14 +164,8 @@ set right(vdd) 51.8
 
 # rows 0 and 3: diodes and stacked devices
 foreach r {0 3} {
-    set y [lindex $rows $r]
-    set slot(vdd) [expr {$y - 4.8}]
-    set slot(sqa) [expr {$y - 3.6}]
-    set slot(sqb) [expr {$y - 2.4}]
-    set slot(sum_a) [expr {$y - 1.2}]
-    set slot(sum_b) $y
-    set slot(stack_gate) [expr {$y + 1.2}]
-    foreach side {a b} other {b a} {
+    slots [lindex $rows $r] {vdd sqa sqb sum_a sum_b stack_gate}
+    foreach side {a b} {
         set d xdiode_${side}[expr {$r == 0 ? 1 : 2}]
         set s xstack_${side}[expr {$r == 0 ? 1 : 2}]
         drop $d 0 $slot(sq$side)
@@ -188,14 +189,7 @@ foreach r {0 3} {
 
 # rows 1 and 2: copies and the iy stack
 foreach r {1 2} {
-    set y [lindex $rows $r]
-    set slot(vdd) [expr {$y - 4.8}]
-    set slot(sqa) [expr {$y - 3.6}]
-    set slot(sqb) [expr {$y - 2.4}]
-    set slot(copy_a) [expr {$y - 1.2}]
-    set slot(copy_b) $y
-    set slot(stack_mid) [expr {$y + 1.2}]
-    set slot(stack_gate) [expr {$y + 2.4}]
+    slots [lindex $rows $r] {vdd sqa sqb copy_a copy_b stack_mid stack_gate}
     set n [expr {$r == 1 ? 1 : 2}]
     foreach side {a b} {
         set c xcopy_${side}$n
