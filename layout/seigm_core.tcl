@@ -3,27 +3,25 @@
 # writes build/gds/seigm_core.gds; every coordinate is in um
 
 cellname rename (UNNAMED) seigm_core
-set wire 0.3
 
 # placement
 # a device is centred on (x, y); its source and drain strips are metal2, numbered from the left
 # (even strips are drains), and its gate bars are metal2 at the top and bottom of the fingers
-proc device {name type x y w l nf {guard 1}} {
-    global geometry
+proc place {name type x y args} {
     box 0 0 0 0
-    magic::gencell sg13g2::$type $name w $w l $l nf $nf guard $guard conn_gates 1 viasrc 90 viadrn 90
+    magic::gencell sg13g2::$type $name {*}$args
     select cell $name
     lassign [box values] x0 y0 x1 y1
     move to [expr {$x - ($x1 - $x0) / 2.0}]um [expr {$y - ($y1 - $y0) / 2.0}]um
-    set geometry($name) [list $x $y $w $l $nf]
+}
+
+proc device {name type x y w l nf {guard 1}} {
+    place $name $type $x $y w $w l $l nf $nf guard $guard conn_gates 1 viasrc 90 viadrn 90
+    set ::geometry($name) [list $x $y $w $l $nf]
 }
 
 proc resistor {name x y w l nx} {
-    box 0 0 0 0
-    magic::gencell sg13g2::rppd $name w $w l $l nx $nx bar 0
-    select cell $name
-    lassign [box values] x0 y0 x1 y1
-    move to [expr {$x - ($x1 - $x0) / 2.0}]um [expr {$y - ($y1 - $y0) / 2.0}]um
+    place $name rppd $x $y w $w l $l nx $nx bar 0
 }
 
 proc strip {name k} {
@@ -55,7 +53,6 @@ proc finger {name k} {
     lassign $::geometry($name) x y w l nf
     expr {$x + ($k + 0.5 - $nf / 2.0) * ($l + 0.38)}
 }
-proc middle {name} { lindex $::geometry($name) 1 }
 
 # drawing
 proc rect {layer x0 y0 x1 y1} {
