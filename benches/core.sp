@@ -6,40 +6,29 @@ vbench vdd_bench 0 {vdd}
 vcm vcm 0 1.65
 btemp celsius 0 v=temper
 
-* enable: on = 1 runs the core, on = 0 puts en low and every bias net at its off rail
+* enable: on = 1 runs the core, on = 0 puts en low, and the bias block puts every bias net at its off rail
 von on 0 1
 ben en 0 v=v(on)*v(vdd_bench)
-benb enb 0 v=(1-v(on))*v(vdd_bench)
 
-* bias bus stand-in from kit unit devices
-icn vdd_bench vcn_ref 10u
-xcn_diode vcn_ref vcn_ref cn_source 0 sg13_hv_nmos w=5u l=1u
-vcn_hold cn_source 0 0.5
-ibn vdd_bench vbn_ref 10u
-xbn_cascode vbn_ref vcn_ref bn_drain 0 sg13_hv_nmos w=5u l=1u
-xbn_unit bn_drain vbn_ref 0 0 sg13_hv_nmos w=5u l=2u
-icp vcp_ref 0 10u
-xcp_diode vcp_ref vcp_ref cp_source vdd_bench sg13_hv_pmos w=10u l=1u
-vcp_hold cp_source 0 {vdd-0.5}
-ibp vbp_ref 0 10u
-xbp_cascode vbp_ref vcp_ref bp_drain vdd_bench sg13_hv_pmos w=10u l=1u
-xbp_unit bp_drain vbp_ref vdd_bench vdd_bench sg13_hv_pmos w=10u l=2u
-bvbn vbn 0 v=v(on)*v(vbn_ref)
-bvcn vcn 0 v=v(on)*v(vcn_ref)
-bvbp vbp 0 v=v(on)*v(vbp_ref) + (1-v(on))*v(vdd_bench)
-bvcp vcp 0 v=v(on)*v(vcp_ref) + (1-v(on))*v(vdd_bench)
+* the bias block from a 10 uA reference with 10 Mohm and 1 pF
+iref 0 iref dc 10u
+rsource iref 0 10meg
+csource iref 0 1p
+xbias vdd_bench 0 iref en enb vbn vcn vbp vcp vbu vcu vcout seigm_bias
 
 * dac stand-in: code units of 10/15 uA through the common output cascode, and ic = 0.8 unit into each input
 * the 1 gohm holds the cascode source while the stand-in carries nothing
+.param unit_stand = {1e-5/15}
+.param ic_stand = {0.8*unit_stand}
 vcode code 0 63
 xdac_cascode_a sqa vcn dac_a 0 sg13_hv_nmos w=20u l=1u
-bdac_a dac_a 0 i=v(on)*v(code)*1e-5/15
+bdac_a dac_a 0 i=v(on)*v(code)*unit_stand
 rdac_a dac_a 0 1g
-bic_a vdd_bench sqa i=v(on)*0.8e-5/15
+bic_a vdd_bench sqa i=v(on)*ic_stand
 xdac_cascode_b sqb vcn dac_b 0 sg13_hv_nmos w=20u l=1u
-bdac_b dac_b 0 i=v(on)*v(code)*1e-5/15
+bdac_b dac_b 0 i=v(on)*v(code)*unit_stand
 rdac_b dac_b 0 1g
-bic_b vdd_bench sqb i=v(on)*0.8e-5/15
+bic_b vdd_bench sqb i=v(on)*ic_stand
 
 * pair stand-in: im in uA sunk from sqa and sourced into sqb
 * kit devices held off stand in for the drain load of the pair's two pmos copies and its nmos cascode
@@ -83,23 +72,23 @@ show all : vds vdss vgs vsb > core_off.txt
 let off_idd_ua = -1e6*i(vcore)
 echo "off_idd_ua = $&off_idd_ua"
 
-* im at 50 and 150 mV from gm1 of this corner: 119 uS at tt, 96 ss_hot, 110 ss_cold, 127 ff_cold
+* im at 50, 100 and 150 mV from the pair bench's gm1 at this corner: 118 uS at tt, 94 ss_hot, 128 ss_cold, 137 ff_cold
 let supply = v(vdd)
 let celsius_now = v(celsius)
-let gm1_ratio = 1
+let gm1_us = 118
 if supply > 3.45
-  let gm1_ratio = 127/119
+  let gm1_us = 137
 else
   if celsius_now > 75
-    let gm1_ratio = 96/119
+    let gm1_us = 94
   end
   if celsius_now < 0
-    let gm1_ratio = 110/119
+    let gm1_us = 128
   end
 end
-let im_chord = 5.95*gm1_ratio
-let im_peak = 17.9*gm1_ratio
-let im_thd = 11.9*gm1_ratio
+let im_chord = gm1_us*0.05
+let im_peak = gm1_us*0.15
+let im_thd = gm1_us*0.1
 set im_chord = "$&im_chord"
 set im_peak = "$&im_peak"
 set im_thd = "$&im_thd"
@@ -165,11 +154,15 @@ end
 let lin_fs_pct = 100*(1 - $odd/($ac63*$im_peak*1e-6))
 echo "lin_fs_pct = $&lin_fs_pct"
 
-* supply current at zero input
+* supply current at zero input, and the stand-in's unit and ic as solved
 alter vim dc=0
 op
 let idd_ua = -1e6*i(vcore)
 echo "idd_ua = $&idd_ua"
+let unit_ua = 1e6*@bdac_a[i]/63
+let ic_ua = 1e6*@bic_a[i]
+echo "unit_ua = $&unit_ua"
+echo "ic_ua = $&ic_ua"
 
 * code 0 at zero input, where the s nodes sit lowest
 alter vcode dc=0

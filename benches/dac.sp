@@ -84,9 +84,18 @@ let inl = 100*vecmax(deviation)/abs(offset + 63*slope)
 
 let ixa63 = ia[63]*1e6
 let ixa32 = ia[32]*1e6
+let ixa16 = ia[16]*1e6
 let ixa8 = ia[8]*1e6
+let ixa4 = ia[4]*1e6
 let ixa2 = ia[2]*1e6
+let ixa1 = ia[1]*1e6
 let ixb63 = ib[63]*1e6
+let ixb32 = ib[32]*1e6
+let ixb16 = ib[16]*1e6
+let ixb8 = ib[8]*1e6
+let ixb4 = ib[4]*1e6
+let ixb2 = ib[2]*1e6
+let ixb1 = ib[1]*1e6
 let lsb = slope*1e6
 let ic = -ia[0]*1e6
 let icb = -ib[0]*1e6
@@ -94,9 +103,18 @@ let icratio = ic/lsb
 let sides = (ia[32] - ib[32])*1e9
 echo "ixa63_ua = $&ixa63"
 echo "ixa32_ua = $&ixa32"
+echo "ixa16_ua = $&ixa16"
 echo "ixa8_ua = $&ixa8"
+echo "ixa4_ua = $&ixa4"
 echo "ixa2_ua = $&ixa2"
+echo "ixa1_ua = $&ixa1"
 echo "ixb63_ua = $&ixb63"
+echo "ixb32_ua = $&ixb32"
+echo "ixb16_ua = $&ixb16"
+echo "ixb8_ua = $&ixb8"
+echo "ixb4_ua = $&ixb4"
+echo "ixb2_ua = $&ixb2"
+echo "ixb1_ua = $&ixb1"
 echo "lsb_ua = $&lsb"
 echo "inl_pct_fs = $&inl"
 echo "ic_ua = $&ic"

@@ -2,27 +2,12 @@ seigm_pair block bench
 vsup vdd 0 {vdd}
 vmeas vdd vddp 0
 ven en 0 {vdd}
-venb enb 0 0
 
-* bias bus stand-in, unit devices fed by ideal 10 uA
-ibn vdd vbn 10u
-xbnc vbn vcn bns 0 sg13_hv_nmos w=5u l=1u
-xbnu bns vbn 0 0 sg13_hv_nmos w=5u l=2u
-icn vdd vcn 10u
-xcnd vcn vcn cns 0 sg13_hv_nmos w=5u l=1u
-vcns cns 0 0.5
-ibp vbp 0 10u
-xbpc vbp vcp bps vdd sg13_hv_pmos w=10u l=1u
-xbpu bps vbp vdd vdd sg13_hv_pmos w=10u l=2u
-icp vcp 0 10u
-xcpd vcp vcp cps vdd sg13_hv_pmos w=10u l=1u
-vcps vdd cps 0.5
-
-* off-rail pull-downs and pull-ups, open until the off-state operating point
-roffbn vbn 0 1e15
-roffcn vcn 0 1e15
-roffbp vbp vdd 1e15
-roffcp vcp vdd 1e15
+* the bias block from a 10 uA reference with 10 Mohm and 1 pF
+iref 0 iref dc 10u
+rsource iref 0 10meg
+csource iref 0 1p
+xbias vdd 0 iref en enb vbn vcn vbp vcp vbu vcu vcout seigm_bias
 
 * inputs, 1.65 V common mode, 1 kohm rppd each
 vcm cm 0 1.65
@@ -136,21 +121,11 @@ meas ac pole_na_hz when zna=znahalf fall=1
 let pole_na_mhz = pole_na_hz/1e6
 echo "pole_na_mhz = $&pole_na_mhz"
 
-* disabled: en low, bias nets on their off rails
+* disabled: en low, and the bias block puts its nets on their off rails
 * the stand-in diode keeps 1 nA, because at zero current its own node needs gmin stepping at ss_cold.
 * the run log must not show "Transient op started" after this echo.
 echo "off-state operating point"
 alter ven dc = 0
-let vddv = op1.v(vdd)
-alter venb dc = $&vddv
-alter ibn dc = 0
-alter icn dc = 0
-alter ibp dc = 0
-alter icp dc = 0
-alter roffbn = 1
-alter roffcn = 1
-alter roffbp = 1
-alter roffcp = 1
 alter iloop dc = 1n
 op
 let idd_off_ua = i(vmeas)*1e6
