@@ -16,6 +16,12 @@ let bw = f3db/1e6
 let gm_ac = low*1e6
 echo "gm10k_us = $&gm_ac"
 echo "bw_mhz = $&bw"
+let response = (i(vloadp) - i(vloadn))/2
+let gm_us = abs(response)*1e6
+let phase_deg = cph(response)*180/pi
+set wr_singlescale
+set wr_vecnames
+wrdata ac.dat gm_us phase_deg
 .endc
 
 .end

@@ -1,0 +1,4 @@
+* The cells of bench ac
+* seigm_core, extracted by Magic
+.subckt seigm_core vdd vss
+.ends

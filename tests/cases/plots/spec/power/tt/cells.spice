@@ -1,0 +1,3 @@
+* The cells of bench power
+.subckt seigm_core vdd vss
+.ends
