@@ -4,7 +4,7 @@ CORNER ?= tt
 BENCH ?= channel
 PYTHON ?= python3
 
-.PHONY: all channel sim deps generated layout pytest test signoff crossings clean
+.PHONY: all channel sim deps generated layout pytest test signoff records datasheet crossings clean
 
 all: channel
 
@@ -16,7 +16,7 @@ sim:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 deps:
-	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check pytest numpy klayout
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check pytest numpy klayout matplotlib
 
 pytest: deps
 	$(PYTHON) -m pytest -q tests
@@ -43,6 +43,20 @@ signoff: generated layout
 	signoff run signoff/seigm_core.toml || status=1; \
 	signoff run $(CONFIG) || status=1; \
 	exit $$status
+
+# the model's long records at every corner: Gm over all 64 codes and THD against code and amplitude,
+# written to model_gm.dat and model_thd.dat in each corner's run folder
+CORNERS := tt,ss_hot,ss_cold,ff_cold
+records: generated layout
+	signoff sim $(CONFIG) model --corner $(CORNERS) -j 4
+
+# the datasheet's curves and tables from a whole run's spec folder, named by RUN
+SPEC ?= build/signoff/seigm/spec
+datasheet:
+	test -n "$(RUN)" || { echo "name the run: make datasheet RUN='...'"; exit 1; }
+	$(PYTHON) doc/plots.py $(SPEC) --gds build/gds/seigm_core.gds --out doc/plots --run "$(RUN)"
+	$(PYTHON) doc/characteristics.py $(SPEC) --run "$(RUN)" -o doc/characteristics.rst
+	$(PYTHON) doc/model_table.py $(SPEC) --run "$(RUN)" -o doc/model.rst
 
 # the crossings of the supply, temperature and passive ranges, outside CI
 CROSSINGS := ff_hot_low,ss_cold_high,ss_hot_bcs,ff_cold_wcs

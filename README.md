@@ -106,9 +106,9 @@ there are listed in `signoff/pending`.
 
 ## Set-up
 
-The project needs signoff (the sign-off command installed on this machine), ngspice 45, Magic, the IHP
-SG13G2 kit under `$PDK_ROOT` and Python 3 with NumPy and KLayout's Python module. `make test` installs
-pytest, NumPy and klayout from PyPI.
+The project needs signoff (the sign-off command installed on this machine), ngspice 45, Magic, Verilator 5,
+the IHP SG13G2 kit under `$PDK_ROOT` and Python 3. `make test` installs pytest, NumPy, klayout and
+matplotlib from PyPI.
 
 ```
 make          # the whole channel at the typical corner, with its results table
@@ -122,7 +122,16 @@ failed is listed in `signoff/pending`, which also holds every part of the specif
 row of the specification, with the extracted core in every bench.
 
 `make crossings` runs each block's bench at the crossings of the supply, temperature and passive ranges,
-outside CI. Its results are in doc/crossings.rst.
+outside CI. Its results are in doc/crossings.rst. `make records` runs the model bench at every corner and
+leaves the model's Gm over all 64 codes and its THD against code and amplitude in each corner's run folder.
+`make datasheet RUN='...'` writes the datasheet's curves and tables from a whole run's spec folder.
+
+## Logic
+
+seigm has no synthesised logic. Its code pins are static and drive transistor-level NOR gates and inverters
+in the DAC, and en drives one inverter in the bias block, all simulated as transistors in every bench. The
+function rows and the code law over all 64 codes take the place of a logic bench, and there is no Verilog
+view other than the real-number model.
 
 ## Files
 
@@ -130,12 +139,13 @@ outside CI. Its results are in doc/crossings.rst.
 |---|---|
 | cells/ | one subcircuit a block: seigm_bias, seigm_pair, seigm_dac, seigm_core, and the top cell seigm |
 | cells/seigm_dac.py | writes cells/seigm_dac.spice, whose drivers, switches and unit sinks repeat by bit |
-| benches/ | ngspice decks: channel, gmcode, g0, thd16, thd63, ac, poles, offset, power, cmrr, and the block benches pair, core, dac, bias |
+| benches/ | ngspice decks: channel, gmcode, g0, chord, thd16, thd63, ac, poles, offset, power, cmrr, and the block benches pair, core, dac, bias |
+| model/ | the real-number model seigm.sv and its Verilator testbench, params.py (parameters from the block benches) and bench.py (the model bench) |
 | measure/ | Gm against code, harmonic analysis, device stress and operating-point fallbacks, run after the decks |
 | layout/seigm_core.tcl | the Magic script that draws the gain cell from the kit's device generators |
 | layout/extblock.py | adds the EXTBlock layer over the resistors of the GDS that Magic writes |
 | layout/rules.py | own measurement of LU.b and the wide-metal spacing rules on the GDS |
-| tests/ | tests of measure/ and layout/rules.py, own inputs in tests/cases, planted faults in tests/faults |
+| tests/ | tests of measure/, model/, doc/ scripts and layout/rules.py, own inputs in tests/cases, planted faults in tests/faults |
 | signoff/ | both configurations, the locked limits and the pending list |
 | crossings/ | the configuration of `make crossings` |
-| doc/ | design review, design failures and crossings |
+| doc/ | datasheet with its curves (doc/plots) and generated tables, the scripts that write them, design review, design failures and crossings |
