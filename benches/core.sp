@@ -64,6 +64,15 @@ iprobe_cross 0 xdut.cross_a dc 0 ac 0
 
 xdut vdd 0 en enb sqa sqb outp outn vbn vbp vcp seigm_core
 
+* replicas of the s-node diodes, each held at its s node by an ideal follower, read the squarer outputs without loading the core
+* the static pedestal sinks also pull current from s, and their differential part is taken as zero
+efollow_a follow_a 0 xdut.sum_a 0 1
+vreplica_a follow_a replica_a 0
+xreplica_a replica_a replica_a 0 0 sg13_hv_nmos w=7u l=3.5u
+efollow_b follow_b 0 xdut.sum_b 0 1
+vreplica_b follow_b replica_b 0
+xreplica_b replica_b replica_b 0 0 sg13_hv_nmos w=7u l=3.5u
+
 * channel loads
 vread_p outp load_p 0
 xload_res_p load_p vcm 0 rppd w=2u l=77u b=0
@@ -109,14 +118,17 @@ destroy all
 alter von dc=1
 
 * chord gain over codes 0 to 63, in output current per im
-save vread_p#branch vread_n#branch code
+save vread_p#branch vread_n#branch vreplica_a#branch vreplica_b#branch code
 alter vim dc=$im_chord
 dc vcode 0 63 1
 let id_plus = (i(vread_p) - i(vread_n))/2
+let squarer_plus = i(vreplica_a) - i(vreplica_b)
 alter vim dc=-$im_chord
 dc vcode 0 63 1
 let id_minus = (i(vread_p) - i(vread_n))/2
+let squarer_minus = i(vreplica_a) - i(vreplica_b)
 let gain = (dc1.id_plus - id_minus)/(2e-6*$im_chord)
+let squarer = (dc1.squarer_plus - squarer_minus)/(2e-6*$im_chord)
 let ac63 = gain[63]
 let ac32 = gain[32]
 let ac8 = gain[8]
@@ -144,6 +156,27 @@ echo "g0_steps = $&g0_steps"
 echo "g0_chord_steps = $&g0_chord_steps"
 echo "g0_chord8_steps = $&g0_chord8_steps"
 echo "bow_pct = $&bow_pct"
+
+* squarer and mirror shares of the bow
+* the mirrors' share puts their own gain, output chord over squarer chord, on the squarer's best-fit line
+let s = squarer[2,63]
+let mean_s = mean(s)
+let s_slope = mean((c - mean_c)*(s - mean_s))/mean((c - mean_c)*(c - mean_c))
+let s_line = mean_s + s_slope*(c - mean_c)
+let s_full = mean_s + s_slope*(63 - mean_c)
+let squarer_bow_pct = 100*vecmax(abs(s - s_line))/abs(s_full)
+let mirrored = g/s*s_line
+let mean_m = mean(mirrored)
+let m_slope = mean((c - mean_c)*(mirrored - mean_m))/mean((c - mean_c)*(c - mean_c))
+let m_line = mean_m + m_slope*(c - mean_c)
+let m_full = mean_m + m_slope*(63 - mean_c)
+let mirror_bow_pct = 100*vecmax(abs(mirrored - m_line))/abs(m_full)
+let mirror_gain63 = gain[63]/squarer[63]
+let mirror_gain2 = gain[2]/squarer[2]
+echo "squarer_bow_pct = $&squarer_bow_pct"
+echo "mirror_bow_pct = $&mirror_bow_pct"
+echo "mirror_gain63 = $&mirror_gain63"
+echo "mirror_gain2 = $&mirror_gain2"
 destroy all
 
 * full scale at code 63, smallest vds - vdsat over the analog devices

@@ -79,6 +79,31 @@ let dev[1] = abs(im63[2]/dc1.im[30]-1)
 let outsat_pct = vecmax(dev)*100
 echo "outsat_pct = $&outsat_pct"
 
+* code law through the pair alone
+* the loop level follows the code, and the chord im at +-50 mV scales an ideal law c - 0.8
+setplot const
+let law_code = vector(64)
+let law_chord = vector(64)
+let k = 0
+while k < 64
+  let level = 20e-6 + k*26.5e-6/63
+  alter iloop dc = $&level
+  dc vdiff -0.025 0.025 0.05
+  let law_chord[k] = ((vqb#branch[1] - vqa#branch[1]) - (vqb#branch[0] - vqa#branch[0]))/2
+  let k = k + 1
+end
+setplot const
+let law = law_chord/law_chord[0]*(law_code - 0.8)
+let law_c = law_code[2,63]
+let law_y = law[2,63]
+let law_slope = mean((law_c - mean(law_c))*(law_y - mean(law_y)))/mean((law_c - mean(law_c))^2)
+let law_line = mean(law_y) + law_slope*(law_c - mean(law_c))
+let law_full = mean(law_y) + law_slope*(63 - mean(law_c))
+let code_bow_pct = 100*vecmax(abs(law_y - law_line))/abs(law_full)
+let code_chord_pct = 100*(law_chord[63]/law_chord[0] - 1)
+echo "code_bow_pct = $&code_bow_pct"
+echo "code_chord_pct = $&code_chord_pct"
+
 * smallest vds - vdsat at 150 mV, both loop levels
 set devices = ( xtail xtail_ref xm1 xm2 xn1d xnc1 xn1a xnc1a xn2d xnc2 xn2b xnc2b xrep_sink xcx_rep )
 set pdevices = ( xtail_src xp1 xp2 xbleed_a xbleed_b xp1b xp2a xp1n xpc1n xp2n xpc2n xrep_load xrep_cas xcx_src )
