@@ -4,7 +4,7 @@ CORNER ?= tt
 BENCH ?= channel
 PYTHON ?= python3
 
-.PHONY: all channel sim deps generated layout pytest test signoff records datasheet crossings clean
+.PHONY: all channel sim deps generated layout pytest test signoff records datasheet budget crossings clean
 
 all: channel
 
@@ -57,6 +57,12 @@ datasheet:
 	$(PYTHON) doc/plots.py $(SPEC) --gds build/gds/seigm_core.gds --out doc/plots --run "$(RUN)"
 	$(PYTHON) doc/characteristics.py $(SPEC) --run "$(RUN)" -o doc/characteristics.rst
 	$(PYTHON) doc/model_table.py $(SPEC) --run "$(RUN)" -o doc/model.rst
+	$(PYTHON) doc/budget.py $(SPEC) --run "$(RUN)" -o doc/budget.rst
+
+# the error budget of the linearity row at ss_hot alone, written to build/budget.rst
+budget: generated layout
+	signoff sim $(CONFIG) pair core dac gmcode --corner ss_hot -j 4
+	$(PYTHON) doc/budget.py build/signoff/seigm.sim.pair+core+dac+gmcode/spec --run "make budget" -o build/budget.rst
 
 # the crossings of the supply, temperature and passive ranges, outside CI
 CROSSINGS := ff_hot_low,ss_cold_high,ss_hot_bcs,ff_cold_wcs

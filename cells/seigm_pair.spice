@@ -48,7 +48,7 @@ xnc2b qb vcx z2b vss sg13_hv_nmos w=20u l=1u ng=4 $ matches xnc1
 * z1 must sit between the mirror's vdsat and na less the cascode's vdsat at every corner, about 0.6 V
 xcx_src vcx vbp vdd vdd sg13_hv_pmos w=10u l=2u $ one vbp unit, 10 uA
 xcx_rep vcx vcx cxs vss sg13_hv_nmos w=10u l=1u $ half of xnc1 as diode, 10 uA
-xcx_res cxs vss vss rppd w=0.5u l=116u $ 10 uA puts the replica source near 0.65 V, which balances the diode and cascode margins over the rppd spread
+xcx_res cxs vss vss rppd w=0.5u l=112u $ sets vcx so that diode and cascode both keep 100 mV at ss_hot and ss_cold; best-case rppd at 125 C leaves the diode 23 mV
 
 * off-state clamps
 * src goes to vdd so that the pair stays off with its inputs at 1.65 V.

@@ -134,7 +134,7 @@ Margins short of 100 mV
 -----------------------
 
 Two margins fall below the 100 mV that the sign-off corners hold, both where hot devices meet
-best-case resistors.
+best-case resistors. The table above is from the earlier commit; the pair's figures below are newer.
 
 The gain cell's pedestal sinks keep 79.2 mV at ss_hot_bcs and 82.3 mV at ff_hot_low (margin_core holds
 138 mV at ss_hot with worst-case resistors). The sink's drain is set by a 10 µA unit current through the
@@ -149,5 +149,13 @@ and 23.6 mV at ff_hot_low, with the bias resistor at 108 µm. At 116 µm the wor
 53.3 mV (ss_hot_bcs) and ss_hot keeps 72.9 mV. A bias from a MOS replica (a diode of a quarter to a
 third of the mirror's W/L) was tried at four widths, and each left one corner at 27 mV or less
 (ff_hot_low at 0.7 and 6.2 mV for two of them), because at 125 C on fast devices the window itself
-shrinks. The case is listed in
-signoff/pending.
+shrinks.
+
+Once the pair bench took its bias from the bias block, whose unit currents are about 3 % low, the cascode
+kept 84.2 mV at ss_hot, a sign-off corner, and the channel bench now prints the pair's margin beside the
+core's. The resistor was set back to 112 µm so that the sign-off corners hold 100 mV, and the row
+margin_pair judges it at ss_hot and ss_cold. The pair bench at 112 µm (signoff sim of that bench alone at
+each corner, 2026-12-25) gives 133.5 mV at tt, 106.3 at ss_hot, 208.9 at ss_cold and 107.8 at ff_cold,
+and at the crossings 22.7 mV at ss_hot_bcs, 33.1 at ff_hot_low, 208.9 at ss_cold_high and 100.3 at
+ff_cold_wcs. At 110, 113 and 116 µm the same runs gave 117.4, 100.8 and 84.2 mV at ss_hot and 13.4, 27.4
+and 41.3 mV at ss_hot_bcs. The case is listed in signoff/pending.

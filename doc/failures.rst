@@ -60,6 +60,12 @@ Cross-mirror cascode at ss_hot
    On its own bias the NMOS cross-mirror cascode had 93 mV on the low-current side at the 150 mV peak at
    ss_hot. It was made twice as wide and its bias resistor shortened from 112 to 108 µm.
 
+Cross-mirror cascode below 100 mV at ss_hot
+   The 116 µm bias resistor chosen for the crossings left the NMOS cross-mirror cascode 84.2 mV at the
+   150 mV peak at ss_hot, a sign-off corner, on the low-current side. No row judged the pair's headroom, so
+   it went unseen until the channel bench printed the pair's margin. The resistor is now 112 µm (106.3 mV at
+   ss_hot, 22.7 mV at the ss_hot_bcs crossing), and the row margin_pair holds ss_hot and ss_cold.
+
 Gain cell
 ---------
 
@@ -224,3 +230,32 @@ Transient stopped at code edges
 Common-mode rejection read with the natural logarithm
    ngspice's log() is the natural logarithm, so the first CMRR figures were 2.3 times too large in dB (159 to
    256 dB). The bench now takes 20·log10.
+
+Model
+-----
+
+Model 1.4 % low at codes 8 and 63
+   The first model read gm1 from the pair bench and KT from the core bench, both biased by ideal 10 µA unit
+   stand-ins, while the DAC bench ran with the bias block, whose units are 2.9 % low at tt. IX followed the
+   real bias and IY and the tail did not, so the model's Gm came out 1.4 % under the transistors' at codes 8
+   and 63 (2.57 % at code 32 at tt). The pair and core benches now take their bias nets from the bias block.
+
+Model without the bow
+   With KT and I0 through codes 8 and 63, the model missed code 32 by the squarers' bow, 1.2 % at tt and
+   1.7 % at ss_hot, and its linearity over 64 codes showed only the DAC's. The model now carries a bow term,
+   a parabola in IX that is zero at codes 8 and 63 and meets the core bench's gain at code 32. The largest
+   error at codes 8, 32 and 63 fell to 0.14 to 0.21 % over the four corners (model bench, signoff sim).
+
+Core bench driven at stale input levels
+   The core bench set its input currents from a table of gm1 by corner that still held the first cut's
+   values, 110 µS at ss_cold and 127 µS at ff_cold against 128 and 137 µS now. Its compression and THD at
+   the 150 mV level were taken 14 % and 7 % low in current at those corners. The table now holds the pair
+   bench's present gm1.
+
+Model THD at 150 mV over the stretch row
+   The model puts THD at 150 mV peak at −43.3 dB at ff_cold and −43.8 dB at ss_cold, against the stretch
+   row's −46 dB; at 100 mV it gives −50.4 dB at ff_cold, where the extracted channel gives −50.7 dB. The
+   pair's compression dominates: 1.83 % of its chord at 150 mV at ff_cold against the core's 0.48 % (pair and
+   core benches). Meeting −46 dB needs about a quarter more overdrive in the pair, which lowers gm1 by as
+   much and puts Gm(63) at ss_hot below 162.5 µS unless IY falls with it. The row is a stretch row and was
+   left unmet.
