@@ -1,14 +1,17 @@
 import argparse
 import csv
-import math
 import re
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from measure import table  # noqa: E402
+from measure.table import MeasureError, read_figures  # noqa: E402
+
 CORNER = "ss_hot"
 SAMPLES = 5
 COLUMNS = ["row", "where", "value", "unit", "netlist"]
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(.*?)\s*$")
 SAMPLE_FOLDER = re.compile(rf"^{CORNER}_sample_(\d+)$")
 SAMPLE_WHERE = re.compile(rf"^{CORNER} sample (\d+)$")
 HEADER = ["Share", "Plan (% FS)", "Measured (% FS)", "Bench", "Corner"]
@@ -20,29 +23,16 @@ class BudgetError(Exception):
 
 def parse_number(text, where):
     try:
-        value = float(text)
-    except ValueError:
-        raise BudgetError(f"{where} is not a number: {text!r}")
-    if not math.isfinite(value):
-        raise BudgetError(f"{where} is {text}")
-    return value
+        return table.parse_number(text, where)
+    except MeasureError as error:
+        raise BudgetError(str(error))
 
 
 def read_figure(path, name):
-    """The value that a run's log prints as "name = number"."""
-    path = Path(path)
-    if not path.is_file():
-        raise BudgetError(f"{path}: no such file")
-    values = []
-    for number, line in enumerate(path.read_text(errors="replace").splitlines(), start=1):
-        match = FIGURE.match(line)
-        if match and match.group(1) == name:
-            values.append(parse_number(match.group(2), f"{path}:{number}: {name}"))
-    if not values:
-        raise BudgetError(f"{path}: no figure {name}")
-    if len(set(values)) > 1:
-        raise BudgetError(f"{path}: {name} is printed {len(values)} times with different values")
-    return values[0]
+    try:
+        return read_figures(path, [name])[name]
+    except MeasureError as error:
+        raise BudgetError(str(error))
 
 
 def check_numbering(found, samples, where):

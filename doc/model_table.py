@@ -6,7 +6,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model.params import ParameterError, read_figures  # noqa: E402
+from measure.table import MeasureError, read_figures  # noqa: E402
 
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
 PARAMETER = re.compile(r"^localparam real (\w+)(?: \[6\])? = (.+?);")
@@ -62,7 +62,7 @@ def table(spec, run):
         headers[corner] = read_header(folder / "seigm_params.svh")
         try:
             logs[corner] = read_figures(folder / "command.log", [name for name, *_ in FIGURES])
-        except ParameterError as error:
+        except MeasureError as error:
             raise TableError(str(error))
 
     lines = [

@@ -3,8 +3,6 @@ import os
 import sys
 from pathlib import Path
 
-import numpy as np
-
 from measure.spectrum import harmonic_amplitudes
 from measure.table import MeasureError, print_figures, read_table
 

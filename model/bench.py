@@ -9,8 +9,8 @@ import numpy as np
 
 from measure.linearity import code_linearity, gm_per_code
 from measure.spectrum import harmonic_amplitudes, thd_db
-from measure.table import MeasureError, print_figures, read_table
-from model.params import CORE, DAC, PAIR, ParameterError, model_parameters, read_figures, write_header
+from measure.table import MeasureError, print_figures, read_figures, read_table
+from model.params import CORE, DAC, PAIR, model_parameters, write_header
 
 ROOT = Path(__file__).resolve().parent.parent
 BLOCKS = {"pair": PAIR, "dac": DAC, "core": CORE}
@@ -164,7 +164,7 @@ def main(argv=None):
         return 1
     try:
         result = run(args.folder)
-    except (BenchError, ParameterError, MeasureError) as error:
+    except (BenchError, MeasureError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
     print_figures(result)

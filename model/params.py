@@ -1,11 +1,10 @@
 import argparse
 import json
 import math
-import re
 import sys
 from pathlib import Path
 
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+from measure.table import MeasureError, read_figures
 
 PAIR = ["gm1_us", "lin150_pct", "icommon_ua", "pole_mhz"]
 DAC = [f"{name}_ua" for name in ("ic", "icb")] + [f"ix{side}{1 << bit}_ua" for side in "ab" for bit in range(6)]
@@ -16,34 +15,8 @@ CHORD_V = 0.050
 PEAK_V = 0.150
 
 
-class ParameterError(Exception):
+class ParameterError(MeasureError):
     pass
-
-
-def read_figures(path, names):
-    """The named figures from the lines 'name = number' of a bench's log."""
-    path = Path(path)
-    if not path.is_file():
-        raise ParameterError(f"{path}: no such file")
-    found = {}
-    for line in path.read_text(errors="replace").splitlines():
-        match = FIGURE.match(line)
-        if not match or match.group(1) not in names:
-            continue
-        name, text = match.groups()
-        try:
-            value = float(text)
-        except ValueError:
-            raise ParameterError(f"{path}: {name} is not a number: {text!r}")
-        if not math.isfinite(value):
-            raise ParameterError(f"{path}: {name} is {text}")
-        if name in found and found[name] != value:
-            raise ParameterError(f"{path}: {name} is printed twice, as {found[name]:g} and {value:g}")
-        found[name] = value
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise ParameterError(f"{path}: no figure {', '.join(missing)}")
-    return found
 
 
 def cubic_from_chords(chord_small, chord_large, small, large):
@@ -140,7 +113,7 @@ def main(argv=None):
         parameters = model_parameters(
             read_figures(args.pair, PAIR), read_figures(args.dac, DAC), read_figures(args.core, CORE)
         )
-    except ParameterError as error:
+    except MeasureError as error:
         print(f"model parameters: {error}", file=sys.stderr)
         return 1
     out = Path(args.out)

@@ -179,7 +179,7 @@ def test_figure_printed_twice_with_different_values_fails(tmp_path):
     folder = spec_folder(tmp_path)
     with (folder / "core" / "ss_hot" / "run.log").open("a") as handle:
         handle.write("bow_pct = 0.5\n")
-    with pytest.raises(budget.BudgetError, match="bow_pct is printed 2 times"):
+    with pytest.raises(budget.BudgetError, match="bow_pct is printed twice"):
         budget.gather(folder)
 
 

@@ -4,7 +4,8 @@ from pathlib import Path
 import pytest
 
 from model.bench import agreement, run_model
-from model.params import CORE, DAC, PAIR, ParameterError, main, model_parameters, read_figures, single_pole
+from measure.table import MeasureError, read_figures
+from model.params import CORE, DAC, PAIR, main, model_parameters, single_pole
 
 CASES = Path(__file__).parent / "cases" / "model"
 CHANNEL = ["gm8_us", "gm32_us", "gm63_us"]
@@ -36,14 +37,14 @@ def test_single_pole_of_equal_poles():
 
 
 def test_missing_log_fails(tmp_path):
-    with pytest.raises(ParameterError, match="no such file"):
+    with pytest.raises(MeasureError, match="no such file"):
         read_figures(tmp_path / "pair.log", PAIR)
 
 
 def test_missing_figure_fails(tmp_path):
     text = (CASES / "pair.log").read_text().replace("gm1_us = 117.985\n", "")
     (tmp_path / "pair.log").write_text(text)
-    with pytest.raises(ParameterError, match="no figure gm1_us"):
+    with pytest.raises(MeasureError, match="no figure gm1_us"):
         read_figures(tmp_path / "pair.log", PAIR)
 
 
@@ -51,14 +52,14 @@ def test_missing_figure_fails(tmp_path):
 def test_garbled_figure_fails(tmp_path, garbled):
     text = (CASES / "pair.log").read_text().replace("gm1_us = 117.985", f"gm1_us = {garbled}")
     (tmp_path / "pair.log").write_text(text)
-    with pytest.raises(ParameterError, match="gm1_us"):
+    with pytest.raises(MeasureError, match="gm1_us"):
         read_figures(tmp_path / "pair.log", PAIR)
 
 
 def test_figure_printed_twice_differently_fails(tmp_path):
     text = (CASES / "core.log").read_text() + "ac63 = 2.2\n"
     (tmp_path / "core.log").write_text(text)
-    with pytest.raises(ParameterError, match="printed twice"):
+    with pytest.raises(MeasureError, match="printed twice"):
         read_figures(tmp_path / "core.log", CORE)
 
 

@@ -6,7 +6,8 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "doc"))
 
 import model_table  # noqa: E402
-from model.params import CORE, DAC, PAIR, model_parameters, read_figures, write_header  # noqa: E402
+from measure.table import read_figures  # noqa: E402
+from model.params import CORE, DAC, PAIR, model_parameters, write_header  # noqa: E402
 
 CASES = Path(__file__).parent / "cases" / "model"
 FIGURES = "gm_err_pct = 0.18\nthd150_db = -45.5\ndev_pct_fs = 0.54\ngm_ratio = 55.7\ng0_steps = -0.88\n"
