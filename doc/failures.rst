@@ -246,6 +246,12 @@ Model without the bow
    a parabola in IX that is zero at codes 8 and 63 and meets the core bench's gain at code 32. The largest
    error at codes 8, 32 and 63 fell to 0.14 to 0.21 % over the four corners (model bench, signoff sim).
 
+Figures cut by ngspice's notes
+   The first whole run lost the model at ff_cold: the DAC bench's "Note: Starting dynamic gmin stepping",
+   written unbuffered to stderr, landed inside the line that printed icb_ua, and the parameter script
+   rightly refused the garbled number. The model bench now keeps ngspice's stdout and stderr in separate
+   files, reads figures from stdout alone, and checks both for errors.
+
 Core bench driven at stale input levels
    The core bench set its input currents from a table of gm1 by corner that still held the first cut's
    values, 110 µS at ss_cold and 127 µS at ff_cold against 128 and 137 µS now. Its compression and THD at

@@ -57,13 +57,16 @@ def simulate(name, deck, folder):
     run = Path(folder) / name
     run.mkdir(parents=True, exist_ok=True)
     compose(deck, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], run / "run.sp")
+    # ngspice's notes go to stderr unbuffered and would break the printed figures' lines, so the two stay apart
     log = run / "run.log"
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run, stdout=handle, stderr=subprocess.STDOUT)
-    errors = [line for line in log.read_text(errors="replace").splitlines() if ERROR.match(line)]
-    if result.returncode != 0 or errors:
-        detail = errors[0] if errors else f"exit {result.returncode}"
-        raise BenchError(f"{deck}: ngspice failed ({detail}), see {log}")
+    notes = run / "run.err"
+    with open(log, "w") as output, open(notes, "w") as errors:
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run, stdout=output, stderr=errors)
+    text = log.read_text(errors="replace") + notes.read_text(errors="replace")
+    failures = [line for line in text.splitlines() if ERROR.match(line)]
+    if result.returncode != 0 or failures:
+        detail = failures[0] if failures else f"exit {result.returncode}"
+        raise BenchError(f"{deck}: ngspice failed ({detail}), see {log} and {notes}")
     return log
 
 
