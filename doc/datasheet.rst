@@ -3,11 +3,12 @@ seigm datasheet
 
 seigm is a transconductor for IHP SG13G2 whose transconductance is set by a 6-bit code. It is built on the
 3.3 V sg13_hv devices and serves the synchronous demodulator and the AGC loop of a resolver and LVDT
-interface, where it turns the demodulated error voltage into a current whose gain the loop sets by code.
+interface, where the loop sets its gain by code.
 Gm is linear in code over codes 2 to 63 within 2 % of full scale, from −40 to 125 C and from 3.0 to 3.6 V.
 
-Every figure on this page comes from one run, named where it appears: RUN_NAME. Each figure is marked by
-what was simulated: *extracted core* (the drawn gain cell extracted with its wiring capacitance, the bias,
+Every figure on this page comes from one run unless its text names another: the whole run of commit
+2ec541f (.ci/run in a clean clone with an empty HOME, 2026-12-25, 15 min 49 s on 8 cores, SIGNOFF PASS
+for both configurations). Each figure is marked by what was simulated: *extracted core* (the drawn gain cell extracted with its wiring capacitance, the bias,
 pair and DAC as schematics with estimated wire loads), *schematic*, or *model* (the real-number model of
 `Model`_, whose parameters came from the block benches of the same run and corner).
 
@@ -118,7 +119,11 @@ step, so that the random part that the pair's mirrors leave (0.19 step sigma) ca
 below 28. Code 0 therefore has a small inverted Gm of about −0.8 step, and code 1 one of about +0.2 step.
 Written with G0 in code steps, Gm(code) = k·(code + G0).
 
-CODE_LAW_TABLE
+In that run IU, the DAC's weight of the LSB, is 0.645 to 0.651 µA over the corners, about 3 % under
+IREF/15 because the reference diode is uncascoded. IX, IC and IY share that error, so KT·IU does not. The
+chord intercept through codes 2 and 63 lies between −0.855 and −0.788 step (row intercept, extracted core),
+and Gm(0) between −3.2 and −4.2 µS (model). The model's parameters at each corner are in the table of
+`Model`_.
 
 Electrical characteristics
 --------------------------
@@ -131,6 +136,8 @@ sample at each corner. The offset row gives mean ± 3 sigma of 30 samples.
 
 Main curves
 -----------
+
+The curves are drawn by doc/plots.py (make datasheet) from the data files that the run's benches wrote.
 
 Gm against code at each corner, from the whole channel's transistors (gmcode bench, 50 mV DC, extracted
 core, no mismatch):
@@ -151,7 +158,13 @@ codes 8, 32 and 63:
 
 .. image:: plots/thd_model.png
 
-THD_TEXT
+The model's THD at 150 mV peak, worst over the 64 codes, is −45.5 dB at tt, −48.5 dB at ss_hot, −43.7 dB
+at ss_cold and −43.3 dB at ff_cold, so the stretch row thd_model (−46 dB) is met only at ss_hot. The input
+pair's compression is about three quarters of the total at the cold corners. At 100 mV peak and code 63
+the model gives −52.6, −55.6, −50.9 and −50.4 dB at the four corners, against −52.9, −56.0, −51.3 and
+−50.7 dB from the extracted channel (row thd_code63), so the model reads 0.3 to 0.4 dB high. Its cubic term
+is that of code 63, and the channel is 1 to 2 dB better at code 16 (row thd_code16), so the model's flat
+curve against code is pessimistic at low codes.
 
 Drawn gain cell
 ---------------
@@ -166,7 +179,7 @@ faults.
 
 .. image:: plots/core_layout.png
 
-AREA_TEXT
+The cell measures 121.9 µm × 212.4 µm, 25 892 µm² as a bounding box (row area).
 
 Model
 -----
@@ -229,6 +242,8 @@ THD at 150 mV over all 64 codes, and the model's linearity, ratio and chord inte
 `make records` reruns it at every corner and leaves model_gm.dat and model_thd.dat in each corner's run
 folder.
 
+The table below is written by doc/model_table.py from the run's model bench at each corner.
+
 .. include:: model.rst
 
 The model has no noise, no mismatch and no offset, does not follow the supply or the input common mode, and
@@ -245,7 +260,12 @@ row, and printed by that bench in the run. The table is written by doc/budget.py
 
 .. include:: budget.rst
 
-BUDGET_TEXT
+No share is over its plan. The bow of the squarers and mirrors is the largest, 0.88 % FS of its 1.0 %, and
+it is largest at ss_hot: the whole channel's nominal deviation is 0.81 % FS there against 0.40 to 0.57 % FS
+at the other corners (the curves above). The pair's share is small because its chord im changes by only
+0.08 % between the loop levels of codes 0 and 63 (code_chord_pct, pair bench), and the DAC's because each
+unit is cascoded and 50 µm² in area. The pair and core shares are taken without mismatch, so they do not
+cover the mismatch part of the whole channel's worst sample (0.94 % FS against 0.81 % FS nominal).
 
 Devices that see the whole supply
 ---------------------------------
@@ -277,7 +297,10 @@ here for the chip team's reliability review.
      - enable clamps of the loop, stack, mirror, replica and pedestal nodes (xoff…)
      - 16
 
-STRESS_TEXT
+All other devices were read by the channel bench at the 150 mV peaks at code 63. Over the four corners
+they see at most 1.45 V between gate and source, 2.83 V between drain and source (the pair's tail source
+at ff_cold) and 2.29 V between gate and drain.
+With enable low no device sees more than the supply (row off_stress).
 
 Logic
 -----

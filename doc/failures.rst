@@ -259,9 +259,9 @@ Core bench driven at stale input levels
    bench's present gm1.
 
 Model THD at 150 mV over the stretch row
-   The model puts THD at 150 mV peak at −43.3 dB at ff_cold and −43.8 dB at ss_cold, against the stretch
-   row's −46 dB; at 100 mV it gives −50.4 dB at ff_cold, where the extracted channel gives −50.7 dB. The
-   pair's compression dominates: 1.83 % of its chord at 150 mV at ff_cold against the core's 0.48 % (pair and
-   core benches). Meeting −46 dB needs about a quarter more overdrive in the pair, which lowers gm1 by as
-   much and puts Gm(63) at ss_hot below 162.5 µS unless IY falls with it. The row is a stretch row and was
-   left unmet.
+   In the whole run of 2ec541f the model puts THD at 150 mV peak at −43.3 dB at ff_cold and −43.7 dB at
+   ss_cold, against the stretch row's −46 dB; at 100 mV it gives −50.4 dB at ff_cold, where the extracted
+   channel gives −50.7 dB. The pair's compression dominates: 1.83 % of its chord at 150 mV at ff_cold
+   against the core's 0.56 % (the model bench's pair and core runs). Meeting −46 dB needs about a quarter
+   more overdrive in the pair, which lowers gm1 by as much and puts Gm(63) at ss_hot below 162.5 µS unless
+   IY falls with it. The row is a stretch row and was left unmet.

@@ -6,7 +6,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from measure.table import MeasureError, read_figures  # noqa: E402
+from measure.table import MeasureError, read_figures, read_table  # noqa: E402
 
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
 PARAMETER = re.compile(r"^localparam real (\w+)(?: \[6\])? = (.+?);")
@@ -21,7 +21,7 @@ PARAMETERS = [
     ("CUBIC", "a3, cubic term", "1/V²", 1),
     ("POLE_HZ", "fp, pole", "MHz", 1e-6),
 ]
-WEIGHTS = ("BIT_WEIGHT", "W5, weight of the MSB", "µA", 1e6)
+WEIGHTS = [("BIT_WEIGHT", 0, "W0, weight of the LSB (IU)", "µA", 1e6), ("BIT_WEIGHT", 5, "W5, weight of the MSB", "µA", 1e6)]
 FIGURES = [
     ("gm_err_pct", "Gm error against the transistors, codes 8, 32, 63", "%"),
     ("thd150_db", "THD at 150 mV peak, worst of 64 codes", "dB"),
@@ -49,21 +49,25 @@ def read_header(path):
         except ValueError:
             raise TableError(f"{path}: {match.group(1)} is not a number: {text!r}")
         values[match.group(1)] = numbers if len(numbers) > 1 else numbers[0]
-    missing = [name for name, *_ in PARAMETERS + [WEIGHTS] if name not in values]
+    missing = [name for name, *_ in PARAMETERS + WEIGHTS if name not in values]
     if missing:
         raise TableError(f"{path}: no {', '.join(missing)}")
     return values
 
 
 def table(spec, run):
-    headers, logs = {}, {}
+    headers, logs, gains = {}, {}, {}
     for corner in CORNERS:
         folder = Path(spec) / "model" / corner
         headers[corner] = read_header(folder / "seigm_params.svh")
         try:
             logs[corner] = read_figures(folder / "command.log", [name for name, *_ in FIGURES])
+            table = read_table(folder / "model_gm.dat", ["code", "gm_us"])
         except MeasureError as error:
             raise TableError(str(error))
+        gains[corner] = dict(zip((int(code) for code in table["code"]), table["gm_us"]))
+        if sorted(gains[corner]) != list(range(64)):
+            raise TableError(f"{folder / 'model_gm.dat'}: not one Gm for each of the 64 codes")
 
     lines = [
         f".. written by doc/model_table.py from the model bench of {run}",
@@ -82,8 +86,10 @@ def table(spec, run):
 
     for name, words, unit, scale in PARAMETERS:
         row(words, unit, [headers[corner][name] * scale for corner in CORNERS], 4)
-    name, words, unit, scale = WEIGHTS
-    row(words, unit, [headers[corner][name][5] * scale for corner in CORNERS], 4)
+    for name, bit, words, unit, scale in WEIGHTS:
+        row(words, unit, [headers[corner][name][bit] * scale for corner in CORNERS], 4)
+    for code in (0, 63):
+        row(f"Gm at code {code} (model)", "µS", [gains[corner][code] for corner in CORNERS], 4)
     for name, words, unit in FIGURES:
         row(f"{words} (model)", unit, [logs[corner][name] for corner in CORNERS], 3)
     return "\n".join(lines) + "\n"

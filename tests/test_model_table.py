@@ -24,6 +24,7 @@ def spec_folder(root, figures=FIGURES):
         folder.mkdir(parents=True)
         write_header(parameters, folder / "seigm_params.svh", "the test cases")
         (folder / "command.log").write_text(figures)
+        (folder / "model_gm.dat").write_text("code gm_us\n" + "".join(f"{code} {4 * code - 3.2:g}\n" for code in range(64)))
     return root
 
 
@@ -34,6 +35,7 @@ def test_table_has_every_corner_and_quantity(tmp_path):
         assert f"     - {corner}\n" in text
     assert "   * - W5, weight of the MSB" in text
     assert "     - -45.5\n" in text
+    assert "   * - Gm at code 0 (model)\n     - µS\n     - -3.2\n" in text
 
 
 def test_missing_figure_fails(tmp_path):
@@ -55,3 +57,11 @@ def test_missing_corner_fails(tmp_path, capsys):
     assert model_table.main([str(root), "--run", "a test run", "-o", str(tmp_path / "model.rst")]) == 1
     assert "ff_cold" in capsys.readouterr().err
     assert not (tmp_path / "model.rst").exists()
+
+
+def test_missing_code_fails(tmp_path):
+    root = spec_folder(tmp_path)
+    gains = root / "model" / "tt" / "model_gm.dat"
+    gains.write_text("\n".join(gains.read_text().splitlines()[:-1]) + "\n")
+    with pytest.raises(model_table.TableError, match="64 codes"):
+        model_table.table(root, "a test run")

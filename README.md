@@ -46,52 +46,58 @@ reference, so the law does not depend on IREF.
 
 ## Results
 
-The figures come from `.ci/run` on commit 340a246, 2026-12-25, in a clean clone with an empty HOME: 11 min
-47 s on 8 cores. The gain cell is drawn, and every row of `signoff/seigm.toml` simulated its extracted
-netlist (capacitance only) with the bias, pair and DAC as schematics, marked "extracted core" below.
-signoff's own table calls these rows "met on the schematic", because three of the four blocks are
-schematics. The offset row ran the kit's mismatch models on the extracted core. The verdict of
-`signoff/seigm_core.toml` was SIGNOFF PASS and that of `signoff/seigm.toml` SIGNOFF OPEN, with the model's
-agreement row open because the model is not built yet.
+The figures come from `.ci/run` on commit 2ec541f, 2026-12-25, in a clean clone with an empty HOME:
+15 min 49 s on 8 cores (104 CPU-minutes). The gain cell is drawn, and every row of `signoff/seigm.toml`
+simulated its extracted netlist (capacitance only) with the bias, pair and DAC as schematics, marked
+"extracted core" below. signoff's own table calls these rows "met on the schematic", because three of the
+four blocks are schematics. The offset row ran the kit's mismatch models on the extracted core. The model
+rows come from the model bench, which builds the model from the block benches of the same run and corner
+(marked "model"). The verdict of both `signoff/seigm_core.toml` and `signoff/seigm.toml` was SIGNOFF PASS.
+The datasheet (doc/datasheet.rst) gives every row with its minimum, typical and maximum.
 
 | Row | Limit | Worst | Where | From |
 |---|---|---|---|---|
 | function_tt, tracking of codes 32 and 8 against 63 | at most 4 % FS | 0.97 % FS | tt | extracted core |
-| function, the same at every corner | at most 4 % FS | 1.07 % FS | ff_cold | extracted core |
+| function, the same at every corner | at most 4 % FS | 1.06 % FS | ff_cold | extracted core |
 | linearity, Gm deviation from the best-fit line, codes 2 to 63 | at most 2 % FS | 0.94 % FS | ss_hot, mismatch sample 1 | extracted core |
-| ratio, Gm(63)/Gm(2) | at least 28 | 51.4 | ss_cold | extracted core |
+| ratio, Gm(63)/Gm(2) | at least 28 | 51.3 | ss_cold | extracted core |
 | gm_fs, full-scale Gm | 162.5 to 337.5 µS | 200.3 to 278.9 µS | ss_hot, ff_cold | extracted core |
-| thd_code16, 100 mV peak, 10 kHz | at most −40 dB | −51.4 dB | ff_cold | extracted core |
+| thd_code16, 100 mV peak, 10 kHz | at most −40 dB | −51.5 dB | ff_cold | extracted core |
 | thd_code63, 100 mV peak, 10 kHz | at most −40 dB | −50.7 dB | ff_cold | extracted core |
 | bandwidth, −3 dB at code 63 | at least 10 MHz | 13.46 MHz | ss_hot | extracted core |
 | bandwidth_drawn, the same in the drawn cell's own configuration | at least 10 MHz | 13.46 MHz | ss_hot | extracted core |
 | offset, mean and 3 sigma at code 32 | ±15 mV | −10.6 to 9.0 mV | tt, 30 samples | extracted core with mismatch |
 | power at 3.3 V | at most 6 mW | 1.87 mW | tt | extracted core |
-| model_agreement | at most 3 % | not measured | | model not built yet |
+| model_agreement, model Gm against transistors at codes 8, 32, 63 | at most 3 % | 0.21 % (0.18, 0.21, 0.15, 0.18) | ss_hot (tt, ss_hot, ss_cold, ff_cold) | model against extracted core |
 | cmrr (stretch) | at least 60 dB | 79.7 dB | tt, mismatch sample 8 | extracted core |
 | area (reported) | | 25 892 µm² | bounding box | drawn core |
-| thd_model (stretch) | at most −46 dB | not measured | | model not built yet |
+| thd_model (stretch), 150 mV peak, all 64 codes | at most −46 dB | −43.3 dB, unmet (−45.5, −48.5, −43.7, −43.3) | ff_cold (tt, ss_hot, ss_cold, ff_cold) | model |
 
 Own rows, in `signoff/seigm.toml`:
 
 | Row | Limit | Worst | Where | From |
 |---|---|---|---|---|
 | ratio_mismatch, Gm(63)/Gm(2) on each sample | at least 28 | 41.1 | ss_cold, sample 5 | extracted core with mismatch |
-| intercept, chord through codes 2 and 63 | −0.95 to −0.65 step | −0.856 to −0.788 step | ff_cold, ss_cold | extracted core |
+| intercept, chord through codes 2 and 63 | −0.95 to −0.65 step | −0.855 to −0.788 step | ff_cold, ss_cold | extracted core |
 | g0_sigma, sigma of that intercept | at most 0.35 step | 0.188 step | tt, 30 samples | extracted core with mismatch |
 | margin_core, smallest Vds − Vdsat of the gain cell | at least 100 mV | 131.6 mV | ss_hot | extracted core |
+| margin_pair, smallest Vds − Vdsat of the input pair | at least 100 mV | 106.3 mV | ss_hot | extracted core |
 | off_stress, largest device voltage with enable low less the supply | at most 0 mV | 0 mV | every corner | extracted core |
 | off_op, disabled operating points found only by the transient fallback | 0 | 0 | every corner | extracted core |
 | tie_reach (LU.b), wide_metal1, wide_metal2_5, wide_metal10, wide_topmetal2 | 0 each | 0 each | | drawn core, layout/rules.py |
 | pole_sqa, pole_sum (stretch) | at least 25 MHz | 29.8, 25.2 MHz | ss_hot | extracted core |
-| pole_da, pole_na (stretch) | at least 38 MHz | 39.3, 40.7 MHz | ss_hot | extracted core |
+| pole_da, pole_na (stretch) | at least 38 MHz | 39.3, 40.6 MHz | ss_hot | extracted core |
 | pole_cross (stretch) | at least 60 MHz | 83.9 MHz | ss_hot | extracted core |
+| budget_pair, budget_squarer, budget_mirror (stretch) | at most 0.2, 1.0, 1.0 % FS | 0.011, 0.617, 0.266 % FS | ss_hot | pair bench; core bench, extracted core |
+| budget_bow, squarers and mirrors together (stretch) | at most 1.0 % FS | 0.882 % FS | ss_hot | core bench, extracted core |
+| budget_dac, budget_dac_nominal (stretch) | at most 0.5 % FS | 0.061 % FS (sample 5), 0.0002 % FS | ss_hot | DAC bench, schematic |
 
-Before the core was drawn, the ac bench gave 14.26 MHz at ss_hot on the schematic core with its wire-load
-estimates (`signoff sim` of that bench alone, before the mirror-node clamps were added). Both planted faults were caught in that run: the stacked loop devices' wells tied to vdd move the
-intercept out of its window, and a crossed output-mirror finger fails LVS. The crossings of the supply,
-temperature and passive ranges are recorded in doc/crossings.rst, and two margins that fall below 100 mV
-there are listed in `signoff/pending`.
+The three planted faults were caught in that run: the stacked loop devices' wells tied to vdd and an IC
+copy of twice its width in the DAC each move the intercept out of its window, and a crossed output-mirror
+finger fails LVS. THD at 150 mV from the model misses its stretch row at tt and at the cold corners, where
+the pair's compression dominates; the datasheet and doc/failures.rst give the figures. The crossings of the
+supply, temperature and passive ranges are recorded in doc/crossings.rst, and the margins that fall below
+100 mV there are listed in `signoff/pending`.
 
 ## Pins
 
