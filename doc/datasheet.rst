@@ -6,11 +6,12 @@ seigm is a transconductor for IHP SG13G2 whose transconductance is set by a 6-bi
 interface, where the loop sets its gain by code.
 Gm is linear in code over codes 2 to 63 within 2 % of full scale, from −40 to 125 C and from 3.0 to 3.6 V.
 
-Every figure on this page comes from one run unless its text names another: the whole run of commit
-2ec541f (.ci/run in a clean clone with an empty HOME, 2026-12-25, 15 min 49 s on 8 cores, SIGNOFF PASS
-for both configurations). Each figure is marked by what was simulated: *extracted core* (the drawn gain cell extracted with its wiring capacitance, the bias,
-pair and DAC as schematics with estimated wire loads), *schematic*, or *model* (the real-number model of
-`Model`_, whose parameters came from the block benches of the same run and corner).
+Every figure on this page comes from one run unless its text names another: the whole run of commit 2ec541f
+(.ci/run in a clean clone with an empty HOME, 2026-12-25, 15 min 49 s on 8 cores, SIGNOFF PASS for both
+configurations). Each figure is marked by what was simulated: *extracted core* (the drawn gain cell
+extracted with its wiring capacitance, the bias, pair and DAC as schematics with estimated wire loads),
+*schematic*, or *model* (the real-number model of `Model`_, whose parameters came from the block benches of
+the same run and corner).
 
 Operation
 ---------
@@ -120,8 +121,9 @@ below 28. Code 0 therefore has a small inverted Gm of about −0.8 step, and cod
 Written with G0 in code steps, Gm(code) = k·(code + G0).
 
 In that run IU, the DAC's weight of the LSB, is 0.645 to 0.651 µA over the corners, about 3 % under
-IREF/15 because the reference diode is uncascoded. IX, IC and IY share that error, so KT·IU does not. The
-chord intercept through codes 2 and 63 lies between −0.855 and −0.788 step (row intercept, extracted core),
+IREF/15 because the reference diode is uncascoded. IX, IC and IY share that error and Gm follows their
+ratio, so it reaches Gm only through gm1, as the square root of the pair's tail current. The chord
+intercept through codes 2 and 63 lies between −0.855 and −0.788 step (row intercept, extracted core),
 and Gm(0) between −3.2 and −4.2 µS (model). The model's parameters at each corner are in the table of
 `Model`_.
 
@@ -158,13 +160,13 @@ codes 8, 32 and 63:
 
 .. image:: plots/thd_model.png
 
-The model's THD at 150 mV peak, worst over the 64 codes, is −45.5 dB at tt, −48.5 dB at ss_hot, −43.7 dB
-at ss_cold and −43.3 dB at ff_cold, so the stretch row thd_model (−46 dB) is met only at ss_hot. The input
-pair's compression is about three quarters of the total at the cold corners. At 100 mV peak and code 63
-the model gives −52.6, −55.6, −50.9 and −50.4 dB at the four corners, against −52.9, −56.0, −51.3 and
-−50.7 dB from the extracted channel (row thd_code63), so the model reads 0.3 to 0.4 dB high. Its cubic term
-is that of code 63, and the channel is 1 to 2 dB better at code 16 (row thd_code16), so the model's flat
-curve against code is pessimistic at low codes.
+The model's THD at 150 mV peak, worst over the 64 codes, is −45.5 dB at tt, −48.5 dB at ss_hot, −43.7 dB at
+ss_cold and −43.3 dB at ff_cold, so the stretch row thd_model (−46 dB) is met only at ss_hot. The input
+pair's compression is about three quarters of the total at the cold corners. At 100 mV peak and code 63 the
+model gives −52.6, −55.6, −50.9 and −50.4 dB at the four corners, against −52.9, −56.0, −51.3 and −50.7 dB
+from the extracted channel (row thd_code63), so the model reads 0.3 to 0.4 dB high. Its cubic term is that
+of code 63, and the channel is 0.7 to 1.8 dB better at code 16 (row thd_code16), so the model's flat curve
+against code is pessimistic at low codes.
 
 Drawn gain cell
 ---------------
@@ -271,10 +273,10 @@ Devices that see the whole supply
 ---------------------------------
 
 The kit rates the gate of its 3.3 V devices at 3.3 V, at L ≥ 0.6 µm (NMOS) or 0.5 µm (PMOS), and the
-specification runs to 3.6 V. Every analog device keeps its terminal voltages within what cascodes can
-share. The devices below have their gates driven rail to rail by design, so at 3.6 V their gate oxide sees
-up to 3.6 V. All of them are drawn at the rated lengths. This is an exception to the kit's rating, recorded
-here for the chip team's reliability review.
+specification runs to 3.6 V. Analog devices keep their terminal voltages within 3.3 V where cascodes can
+share the supply. The devices below have their gates driven rail to rail by design, so at 3.6 V their gate
+oxide sees up to 3.6 V. All of them are drawn at the rated lengths. This is an exception to the kit's
+rating, recorded here for the chip team's reliability review.
 
 .. list-table::
    :header-rows: 1
@@ -297,10 +299,10 @@ here for the chip team's reliability review.
      - enable clamps of the loop, stack, mirror, replica and pedestal nodes (xoff…)
      - 16
 
-All other devices were read by the channel bench at the 150 mV peaks at code 63. Over the four corners
-they see at most 1.45 V between gate and source, 2.83 V between drain and source (the pair's tail source
-at ff_cold) and 2.29 V between gate and drain.
-With enable low no device sees more than the supply (row off_stress).
+All other devices were read by the channel bench at the 150 mV peaks at code 63. Over the four corners they
+see at most 1.45 V between gate and source, 2.83 V between drain and source (the pair's tail source at
+ff_cold) and 2.29 V between gate and drain. With enable low no device sees more than the supply (row
+off_stress).
 
 Logic
 -----
@@ -315,8 +317,8 @@ What was not simulated
 
 - Noise. No noise analysis was run, and ngspice's devices are silent in transient.
 - Mismatch beyond the rows that name it: linearity and ratio on five fixed-seed samples at each corner,
-  offset, the intercept's sigma and CMRR on 30 samples at tt. The DAC share of the budget is taken on five
-  samples at ss_hot.
+  offset and the intercept's sigma on 30 samples at tt, CMRR on 10 samples at tt. The DAC share of the
+  budget is taken on five samples at ss_hot.
 - Wire resistance. The drawn core is extracted with capacitance only. The bias, pair and DAC are schematics
   with estimated wire loads, not drawn.
 - PSRR, input common-mode range, output compliance and loads other than 10 kΩ and 0.5 pF to 1.65 V.
