@@ -11,6 +11,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from measure import linearity  # noqa: E402
 from measure.linearity import FULL_CODE, LOW_CODE, gm_per_code  # noqa: E402
 from measure.table import MeasureError, read_table  # noqa: E402
 
@@ -100,11 +101,11 @@ def load_gm(spec_folders):
 def deviation_pct(codes, gm):
     """Deviation of Gm from its least-squares line over the codes from LOW_CODE up, in % of the line at FULL_CODE."""
     fitted = codes >= LOW_CODE
-    slope, intercept = np.polyfit(codes[fitted], gm[fitted], 1)
-    full_scale = abs(slope * FULL_CODE + intercept)
-    if full_scale == 0:
-        raise PlotError("the best-fit line is zero at full scale")
-    return codes[fitted], 100 * (gm[fitted] - (slope * codes[fitted] + intercept)) / full_scale
+    try:
+        deviation, _, _ = linearity.deviation_pct(codes[fitted], gm[fitted])
+    except MeasureError as error:
+        raise PlotError(str(error))
+    return codes[fitted], deviation
 
 
 def load_ac(spec_folders):

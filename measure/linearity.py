@@ -21,6 +21,15 @@ def gm_per_code(table):
     return codes, gm
 
 
+def deviation_pct(codes, gm, full_code=FULL_CODE):
+    """Deviation of Gm from its least-squares line over the given codes, in % of that line at full_code."""
+    slope, intercept = np.polyfit(codes, gm, 1)
+    full_scale = abs(slope * full_code + intercept)
+    if full_scale == 0:
+        raise MeasureError("the best-fit line is zero at full scale")
+    return 100 * (gm - (slope * codes + intercept)) / full_scale, slope, intercept
+
+
 def code_linearity(codes, gm, full_code=FULL_CODE, low_code=LOW_CODE):
     codes = np.asarray(codes, dtype=float)
     gm = np.asarray(gm, dtype=float)
@@ -32,17 +41,13 @@ def code_linearity(codes, gm, full_code=FULL_CODE, low_code=LOW_CODE):
         if code not in codes:
             raise MeasureError(f"code {code} is missing")
 
-    slope, intercept = np.polyfit(codes, gm, 1)
-    line = slope * codes + intercept
-    full_scale = abs(slope * full_code + intercept)
-    if full_scale == 0:
-        raise MeasureError("the best-fit line is zero at full scale")
+    deviation, slope, intercept = deviation_pct(codes, gm, full_code)
 
     gm_full = gm[codes == full_code][0]
     gm_low = gm[codes == low_code][0]
     chord = gm_full - gm_low
     return {
-        "dev_pct_fs": 100 * np.max(np.abs(gm - line)) / full_scale,
+        "dev_pct_fs": np.max(np.abs(deviation)),
         "gm_ratio": gm_full / gm_low if gm_low != 0 else float("inf"),
         "gm_fs_us": gm_full * 1e6,
         "intercept_steps": intercept / slope if slope != 0 else float("inf"),

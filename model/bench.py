@@ -74,7 +74,6 @@ def run_model(parameters, folder, source):
     """Build and run the Verilator model with these parameters; its Gm in uS by code."""
     folder = Path(folder)
     write_header(parameters, folder / "seigm_params.svh", source)
-    (folder / "model.log").write_text("")
     build_model(folder)
     codes, gm = gm_per_code(read_table(folder / "model_gm_raw.dat", ["code", "vdp", "vdn", "idp", "idn"]))
     return dict(zip(codes.astype(int).tolist(), (gm * 1e6).tolist()))
@@ -86,11 +85,11 @@ def build_model(folder):
         "--top-module", "seigm_tb", "-Mdir", "obj", f"-I{folder}",
         str(ROOT / "model/seigm.sv"), str(ROOT / "model/seigm_tb.sv"),
     ]
-    for step in (command, ["obj/Vseigm_tb"]):
-        with open(Path(folder) / "model.log", "a") as handle:
+    with open(Path(folder) / "model.log", "w") as handle:
+        for step in (command, ["obj/Vseigm_tb"]):
             result = subprocess.run(step, cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
-        if result.returncode != 0:
-            raise BenchError(f"{step[0]} failed (exit {result.returncode}), see {folder}/model.log")
+            if result.returncode != 0:
+                raise BenchError(f"{step[0]} failed (exit {result.returncode}), see {folder}/model.log")
 
 
 def thd_table(folder):
