@@ -2,37 +2,51 @@ CONFIG := signoff/seigm.toml
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CORNER ?= tt
 BENCH ?= channel
-PYTHON ?= python3
+
+# every python step, signoff's post scripts included, runs in an own environment, because a system
+# python may refuse pip installs (PEP 668)
+VENV := build/venv
+PYTHON := $(VENV)/bin/python3
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+DRAWN := seigm_core
+GDS := $(DRAWN:%=build/gds/%.gds)
 
 .PHONY: all channel sim deps generated layout pytest test signoff records datasheet budget crossings clean
 
 all: channel
 
-channel:
+channel: deps generated layout
 	signoff sim $(CONFIG) channel --corner tt
 	@cat build/signoff/seigm.sim.channel/spec/table.md
 
 sim:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-deps:
-	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check pytest numpy klayout matplotlib
+deps: $(VENV)/installed
+
+# make -B remakes this target too, so each step is skipped when its result is already there
+$(VENV)/installed:
+	test -x $(PYTHON) || python3 -m venv $(VENV)
+	$(PYTHON) -c 'import pytest, numpy, klayout.db, matplotlib' 2>/dev/null \
+		|| $(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check pytest numpy klayout matplotlib
+	touch $@
 
 pytest: deps
 	$(PYTHON) -m pytest -q tests
 
-generated:
+generated: deps
 	$(PYTHON) cells/seigm_dac.py build/generated/seigm_dac.spice
 
-layout: build/gds/seigm_core.gds
+layout: deps $(GDS)
 
-# magic runs the script from the project root and writes build/gds/seigm_core.gds
-build/gds/seigm_core.gds: layout/seigm_core.tcl layout/extblock.py
+# magic runs each script from the project root, and the script writes build/gds/NAME.gds
+build/gds/%.gds: layout/%.tcl layout/extblock.py | $(VENV)/installed
 	rm -f $@
 	mkdir -p build/gds
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/seigm_core.tcl < /dev/null > build/gds/magic.log 2>&1 \
-		|| { tail -20 build/gds/magic.log; exit 1; }
-	test -s $@ || { tail -20 build/gds/magic.log; exit 1; }
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/gds/$*.log 2>&1 \
+		|| { tail -20 build/gds/$*.log; exit 1; }
+	test -s $@ || { tail -20 build/gds/$*.log; exit 1; }
 	$(PYTHON) layout/extblock.py $@
 
 test: pytest signoff
@@ -66,7 +80,7 @@ budget: generated layout
 
 # the crossings of the supply, temperature and passive ranges, outside CI
 CROSSINGS := ff_hot_low,ss_cold_high,ss_hot_bcs,ff_cold_wcs
-crossings: generated
+crossings: generated layout
 	signoff sim crossings/crossings.toml pair core bias dac g0 --corner $(CROSSINGS) -j 4
 
 clean:
