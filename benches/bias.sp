@@ -15,7 +15,7 @@ csource iref 0 1p
 ven enable 0 pulse(0 {vdd} 1u 10n 10n 20u 80u)
 xren enable en 0 rppd w=0.5u l=19.41u
 
-xbias vdd vss iref en enb vbn vcn vbp vcp vbu vcu vcout seigm_bias
+xbias vdd vss iref en enb enc encb vbn vcn vbp vcp vbu vcu vcout seigm_bias
 
 * nmos unit
 xnunit ndrain vbn 0 0 sg13_hv_nmos w=5u l=2u

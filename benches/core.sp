@@ -14,7 +14,7 @@ ben en 0 v=v(on)*v(vdd_bench)
 iref 0 iref dc 10u
 rsource iref 0 10meg
 csource iref 0 1p
-xbias vdd_bench 0 iref en enb vbn vcn vbp vcp vbu vcu vcout seigm_bias
+xbias vdd_bench 0 iref en enb enc encb vbn vcn vbp vcp vbu vcu vcout seigm_bias
 
 * dac stand-in: code units of 10/15 uA through the common output cascode, and ic = 0.8 unit into each input
 * the 1 gohm holds the cascode source while the stand-in carries nothing
@@ -51,7 +51,7 @@ iprobe_sqa 0 sqa dc 0 ac 0
 iprobe_sum 0 xdut.sum_a dc 0 ac 0
 iprobe_cross 0 xdut.cross_a dc 0 ac 0
 
-xdut vdd 0 en enb sqa sqb outp outn vbn vbp vcp seigm_core
+xdut vdd 0 en enb en enb sqa sqb outp outn vbn vbp vcp seigm_core
 
 * replicas of the s-node diodes, each held at its s node by an ideal follower, read the squarer outputs without loading the core
 * the static pedestal sinks also pull current from s, and their differential part is taken as zero

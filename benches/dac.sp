@@ -27,7 +27,7 @@ xrcode2 code2 gm2 0 rppd w=0.5u l=19.41u
 xrcode1 code1 gm1 0 rppd w=0.5u l=19.41u
 xrcode0 code0 gm0 0 rppd w=0.5u l=19.41u
 
-xbias vdd vss iref en enb vbn vcn vbp vcp vbu vcu vcout seigm_bias
+xbias vdd vss iref en enb enc encb vbn vcn vbp vcp vbu vcu vcout seigm_bias
 xdac vdd vss en enb gm5 gm4 gm3 gm2 gm1 gm0 ixa ixb vbu vcu vcout seigm_dac
 
 * outputs held at the core input level

@@ -7,7 +7,7 @@ ven en 0 {vdd}
 iref 0 iref dc 10u
 rsource iref 0 10meg
 csource iref 0 1p
-xbias vdd 0 iref en enb vbn vcn vbp vcp vbu vcu vcout seigm_bias
+xbias vdd 0 iref en enb enc encb vbn vcn vbp vcp vbu vcu vcout seigm_bias
 
 * inputs, 1.65 V common mode, 1 kohm rppd each
 vcm cm 0 1.65

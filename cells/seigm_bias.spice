@@ -1,4 +1,4 @@
-.subckt seigm_bias vdd vss iref en enb vbn vcn vbp vcp vbu vcu vcout
+.subckt seigm_bias vdd vss iref en enb enc encb vbn vcn vbp vcp vbu vcu vcout
 
 * enable
 xeninvn enb en vss vss sg13_hv_nmos w=1u l=0.6u    $ logic, rated length
@@ -56,6 +56,20 @@ xvcoutsrc vcout helper vdd vdd sg13_hv_pmos w=10u l=2u    $ pmos unit, 10 uA
 xvcoutrep vcout vcout vcoutres vss sg13_hv_nmos w=6u l=1u    $ current density of the output cascode at full scale, 42 uA in 25u
 xvcoutres vcoutres vss vss rppd w=0.5u l=165u    $ 10 uA puts the switch side of the output cascode near 0.87 V
 xoffvcout vcout enb vss vss sg13_hv_nmos w=1u l=0.6u    $ switch, rated length
+
+* gain cell enable
+* the gain cell wakes only once a dac unit carries half its current, because the squarers turned on with ix near
+* zero give the output the wrong sign while the pair's common current settles
+xrdyunit ready vbu vss vss sg13_hv_nmos w=2.5u l=20u    $ dac unit replica, 0.667 uA when vbu has settled
+xrdysrc ready vbp vdd vdd sg13_hv_pmos w=1u l=15u    $ about 0.33 uA from a vbp unit, so ready falls at half a unit
+xoffrdy ready en vdd vdd sg13_hv_pmos w=1u l=0.5u    $ clamp, rated length
+xencp1 encmid enb vdd vdd sg13_hv_pmos w=2u l=0.5u    $ logic, rated length
+xencp2 enc ready encmid vdd sg13_hv_pmos w=2u l=0.5u    $ logic, rated length
+xencn1 enc ready vss vss sg13_hv_nmos w=1u l=0.6u    $ logic, rated length
+xencn2 enc enb vss vss sg13_hv_nmos w=1u l=0.6u    $ logic, rated length
+xoffencmid encmid enb vss vss sg13_hv_nmos w=0.5u l=0.6u    $ clamp, rated length
+xencbp encb enc vdd vdd sg13_hv_pmos w=2u l=0.5u    $ logic, rated length
+xencbn encb enc vss vss sg13_hv_nmos w=1u l=0.6u    $ logic, rated length
 
 * bus routing
 xwire_vbn vbn vss cparasitic c=100f    $ wire load estimate

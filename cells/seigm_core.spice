@@ -1,4 +1,4 @@
-.subckt seigm_core vdd vss en enb sqa sqb outp outn vbn vbp vcp
+.subckt seigm_core vdd vss en enb enc encb sqa sqb outp outn vbn vbp vcp
 
 * every loop device is two instances of one unit, w=12.2u l=3u, so that the layout can place units
 * common-centroid and the length mismatch of each unit averages out
@@ -64,25 +64,30 @@ xcross_diode_b cross_b cross_b vdd vdd sg13_hv_pmos w=6u l=1.5u $ high overdrive
 xcross_copy_b outn cross_b vdd vdd sg13_hv_pmos w=12u l=1.5u ng=2 $ 1:2 copy, sources outn
 
 * off-state clamps
-* stack_gate goes to vdd so that both loops and their copies are held off
-xoff_stack stack_gate en vdd vdd sg13_hv_pmos w=2u l=0.5u $ switch, rated length
-xoff_copy_a copy_a en vdd vdd sg13_hv_pmos w=2u l=0.5u $ switch, rated length
-xoff_copy_b copy_b en vdd vdd sg13_hv_pmos w=2u l=0.5u $ switch, rated length
+* the pedestal bias wakes with en, the squarers and mirrors with enc once the dac carries current, so that the
+* sinks are biased before any signal current reaches them
+
+* pedestal bias, on en
 xoff_rep rep_top en vdd vdd sg13_hv_pmos w=2u l=0.5u $ switch, rated length
 xoff_cas cas_top en vdd vdd sg13_hv_pmos w=2u l=0.5u $ switch, rated length
 xoff_cas_gate cas_gate enb vss vss sg13_hv_nmos w=2u l=0.6u $ switch, rated length
-xoff_ped_a ped_a enb vss vss sg13_hv_nmos w=2u l=0.6u $ switch, rated length
-xoff_ped_b ped_b enb vss vss sg13_hv_nmos w=2u l=0.6u $ switch, rated length
-
-* mirror nodes, which otherwise sit on diodes at zero current and leave the disabled operating point to leakage
-xoff_sqa sqa en vdd vdd sg13_hv_pmos w=2u l=0.5u $ switch, rated length
-xoff_sqb sqb en vdd vdd sg13_hv_pmos w=2u l=0.5u $ switch, rated length
-xoff_mid stack_mid en vdd vdd sg13_hv_pmos w=2u l=0.5u $ switch, rated length
-xoff_cross_a cross_a en vdd vdd sg13_hv_pmos w=2u l=0.5u $ switch, rated length
-xoff_cross_b cross_b en vdd vdd sg13_hv_pmos w=2u l=0.5u $ switch, rated length
-xoff_sum_a sum_a enb vss vss sg13_hv_nmos w=2u l=0.6u $ switch, rated length
-xoff_sum_b sum_b enb vss vss sg13_hv_nmos w=2u l=0.6u $ switch, rated length
 xoff_rep_gate rep_gate enb vss vss sg13_hv_nmos w=2u l=0.6u $ switch, rated length
 
+* squarers and mirrors, on enc
+* stack_gate goes to vdd so that both loops and their copies are held off
+xoff_stack stack_gate enc vdd vdd sg13_hv_pmos w=2u l=0.5u $ switch, rated length
+xoff_copy_a copy_a enc vdd vdd sg13_hv_pmos w=2u l=0.5u $ switch, rated length
+xoff_copy_b copy_b enc vdd vdd sg13_hv_pmos w=2u l=0.5u $ switch, rated length
+xoff_ped_a ped_a encb vss vss sg13_hv_nmos w=2u l=0.6u $ switch, rated length
+xoff_ped_b ped_b encb vss vss sg13_hv_nmos w=2u l=0.6u $ switch, rated length
+
+* mirror nodes, which otherwise sit on diodes at zero current and leave the disabled operating point to leakage
+xoff_sqa sqa enc vdd vdd sg13_hv_pmos w=2u l=0.5u $ switch, rated length
+xoff_sqb sqb enc vdd vdd sg13_hv_pmos w=2u l=0.5u $ switch, rated length
+xoff_mid stack_mid enc vdd vdd sg13_hv_pmos w=2u l=0.5u $ switch, rated length
+xoff_cross_a cross_a enc vdd vdd sg13_hv_pmos w=2u l=0.5u $ switch, rated length
+xoff_cross_b cross_b enc vdd vdd sg13_hv_pmos w=2u l=0.5u $ switch, rated length
+xoff_sum_a sum_a encb vss vss sg13_hv_nmos w=2u l=0.6u $ switch, rated length
+xoff_sum_b sum_b encb vss vss sg13_hv_nmos w=2u l=0.6u $ switch, rated length
 
 .ends
