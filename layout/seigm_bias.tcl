@@ -66,24 +66,38 @@ proc band {y half above below} {
     }
 }
 
-# the metal3 pad of a via stack is 0.5 um wide for the minimum area (M3.d)
-proc pin {x y net side} {
+# the metal3 pad of a via stack is 0.5 um wide for the minimum area (M3.d), or 0.5 um tall towards its track
+# where a finger is too narrow for that
+proc pin {x y net side {pad wide}} {
     set track $::slot($net,$side)
     via {via2 via3} $x $y
-    rect metal3 [expr {$x - 0.25}] [expr {$y - 0.15}] [expr {$x + 0.25}] [expr {$y + 0.15}]
+    if {$pad eq "wide"} {
+        rect metal3 [expr {$x - 0.25}] [expr {$y - 0.15}] [expr {$x + 0.25}] [expr {$y + 0.15}]
+    } else {
+        rect metal3 [expr {$x - 0.15}] [expr {$y - 0.15 * $side}] [expr {$x + 0.15}] [expr {$y + 0.35 * $side}]
+    }
     jog $x $y $track
     via via3 $x $track
     lappend ::reach($net,$side) $x
 }
 
 # terminal spec: net and side; a finger under 1 um long keeps its gate on one side and both strips on the other
+# a finger under 1 um wide takes its strips' via stacks at mid-height, with their metal2 widened outwards for
+# the minimum area (M2.d)
 proc finger {name gate drain source} {
     lassign $::geometry($name) x y w l
+    set pad [expr {$w < 1 ? "tall" : "wide"}]
     lassign $gate net side
-    pin $x [expr {$y + $side * ($w / 2.0 + 0.22)}] $net $side
+    pin $x [expr {$y + $side * ($w / 2.0 + 0.22)}] $net $side $pad
     foreach k {-0.5 0.5} spec [list $drain $source] {
         lassign $spec net side
-        pin [expr {$x + $k * ($l + 0.38)}] [expr {$y + $side * max($w / 2.0 - 0.45, 0.05)}] $net $side
+        set sx [expr {$x + $k * ($l + 0.38)}]
+        if {$w < 1} {
+            rect metal2 $sx [expr {$y - 0.15}] [expr {$sx + ($k > 0 ? 0.36 : -0.36)}] [expr {$y + 0.15}]
+            pin $sx $y $net $side tall
+        } else {
+            pin $sx [expr {$y + $side * max($w / 2.0 - 0.45, 0.05)}] $net $side
+        }
     }
 }
 
@@ -118,6 +132,7 @@ proc ptie {x0 x1 y} {
     rect metal1 [expr {$::ring_left + 0.1}] [expr {$y - 0.18}] [expr {$x0 + 0.15}] [expr {$y + 0.18}]
 }
 
+# a well tie's via stack must sit clear of every vss track of its band
 proc ntie {x0 x1 y} {
     tie hvnsd hvnsc $x0 $x1 $y
     rect metal1 $::line(vdd) [expr {$y - 0.18}] [expr {$x0 + 0.15}] [expr {$y + 0.18}]
@@ -128,14 +143,14 @@ proc ntie {x0 x1 y} {
 
 # outline: the substrate ring's left, bottom and top edges, and the devices' left edge
 set ring_left 0.0
-set ring_bottom -22.0
+set ring_bottom -32.5
 set ring_top 58.5
-set left 13.5
+set left 14.0
 
 # channel: one metal4 line a net; vss and vdd come first, so that no other net's track crosses the via stacks
 # of the ring and the well ties
 set x 2.0
-foreach net {vss vdd en enb iref vbn helper vcn vcp vbp vcpres vcout vbu vbusnk vcu vcures} {
+foreach net {vss vdd en enb iref vbn helper vcn vcp vbp vcpres vcout vbu vbusnk vcu vcures enc encb ready} {
     set line($net) $x
     set x [expr {$x + 0.6}]
 }
@@ -199,6 +214,46 @@ tracks
 # substrate ties of the dac rows
 foreach y {-9.9 -2.5 9.9} {
     ptie $left [expr {$cx + 53.05}] $y
+}
+
+# gain cell enable: the ready detector (a dac unit replica against a long pmos from vbp) and the enc and encb
+# gates, with the pmos devices in a well of their own on vdd
+set y -26.2
+band $y 1.62 {vbu ready enb enc en vbp} {ready vdd enc vss encmid encb}
+set x [expr {$left + 10.61}]
+device xrdyunit sg13_hv_nmos $x $y 2.5 20
+finger xrdyunit {vbu 1} {ready -1} {vss -1}
+set x [expr {$x + 10.61 + 2.5 + 0.91}]
+foreach {name width gate drain source} {
+    xencn1 1 ready enc vss
+    xencn2 1 enb enc vss
+    xoffencmid 0.5 enb encmid vss
+    xencbn 1 enc encb vss
+} {
+    device $name sg13_hv_nmos $x $y $width 0.6
+    finger $name [list $gate 1] [list $drain -1] [list $source -1]
+    set x [expr {$x + 1.82}]
+}
+set well [expr {$x - 1.82 + 0.91 + 2.5}]
+set x [expr {$well + 1.5 + 8.11}]
+device xrdysrc sg13_hv_pmos $x $y 1 15
+finger xrdysrc {vbp 1} {ready -1} {vdd -1}
+set x [expr {$x + 8.11 + 2.5 + 0.86}]
+foreach {name width gate drain source} {
+    xoffrdy 1 en ready vdd
+    xencp1 2 enb encmid vdd
+    xencp2 2 ready enc encmid
+    xencbp 2 enc encb vdd
+} {
+    device $name sg13_hv_pmos $x $y $width 0.5
+    finger $name [list $gate 1] [list $drain -1] [list $source -1]
+    set x [expr {$x + 1.72}]
+}
+set end [expr {$x - 1.72 + 0.86 + 1.5}]
+tracks
+rect nwell $well [expr {$y - 3.4}] $end [expr {$y + 3.4}]
+foreach side {1 -1} {
+    ntie [expr {$well + 1.0}] [expr {$end - 1.0}] [expr {$y + $side * 2.5}]
 }
 
 # vbn units, nmos cascode replicas, nmos switches and the bias resistors
@@ -410,7 +465,7 @@ foreach net [array names span] {
 }
 
 # ports, and the inner nets that the matched sets name (those with no channel line are labelled on their track)
-foreach net {vss vdd en enb iref vbn vcn vcp vbp vcout vbu vcu helper vcpres vbusnk vcures} {
+foreach net {vss vdd en enb enc encb iref vbn vcn vcp vbp vcout vbu vcu helper vcpres vbusnk vcures ready} {
     name $net metal4 $line($net) [tcl::mathfunc::min {*}$span($net)]
 }
 
