@@ -15,8 +15,8 @@ xhelpn helper vbn vss vss sg13_hv_nmos w=5u l=2u ng=2    $ nmos unit, 10 uA, two
 xhelpp helper helper vdd vdd sg13_hv_pmos w=10u l=2u ng=2    $ pmos unit as diode, 10 uA, two fingers for the common centroid
 xoffhelp helper en vdd vdd sg13_hv_pmos w=1u l=0.5u    $ switch, rated length
 
-* the four bias resistors are drawn as one row of 0.5 um strips at one pitch, so each is written as its
-* series strips, which adds the strips' end resistance to the simulation as it is drawn
+* each bias resistor is written as the series of equal strips that the layout draws, one row of 0.5 um strips
+* at one pitch for all four; every total length is kept, and the strips' heads add about 1 % to each
 
 * nmos cascode gate
 xvcnsrc vcn helper vdd vdd sg13_hv_pmos w=10u l=2u ng=2    $ pmos unit, 10 uA, two fingers
