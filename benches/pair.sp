@@ -90,7 +90,7 @@ echo "code_bow_pct = $&code_bow_pct"
 echo "code_chord_pct = $&code_chord_pct"
 
 * smallest vds - vdsat at 150 mV, both loop levels
-set devices = ( xtail xtail_ref xm1 xm2 xn1d xnc1 xn1a xnc1a xn2d xnc2 xn2b xnc2b xrep_sink xcx_rep )
+set devices = ( xtail_a xtail_b xtail_ref xm1 xm2 xn1d xnc1 xn1a xnc1a xn2d xnc2 xn2b xnc2b xrep_sink xcx_rep )
 set pdevices = ( xtail_src xp1 xp2 xbleed_a xbleed_b xp1b xp2a xp1n xpc1n xp2n xpc2n xrep_load xrep_cas xcx_src )
 set margin = 10
 foreach level 20u 46.5u
@@ -156,7 +156,7 @@ op
 let idd_off_ua = i(vmeas)*1e6
 echo "idd_off_ua = $&idd_off_ua"
 set offn = ( $devices xoff_vcx xoff_tail )
-set offp = ( $pdevices xoff_src xoff_da xoff_db xoff_y1n xoff_y2n xoff_na xoff_nb xoff_rep xoff_vcq )
+set offp = ( $pdevices xoff_src_a xoff_src_b xoff_da xoff_db xoff_y1n xoff_y2n xoff_na xoff_nb xoff_rep xoff_vcq )
 let off_vmax_v = 0
 let pass = 0
 foreach type nmos pmos

@@ -1,14 +1,18 @@
 .subckt seigm_pair vdd vss en enb inp inn qa qb vbn vbp
 
-* tail
-* a vbp unit feeds a local diode at half the vbn unit density, so the tail keeps 100 mV above vdsat at ss_hot
+* tails
+* a vbp unit feeds a local diode at half the vbn unit density, so the tails keep 100 mV above vdsat at ss_hot
+* one tail a side, so that the degeneration resistor carries no dc current
 xtail_src tail_gate vbp vdd vdd sg13_hv_pmos w=10u l=2u $ one vbp unit, 10 uA
-xtail_ref tail_gate tail_gate vss vss sg13_hv_nmos w=10u l=2u $ twice the vbn unit width
-xtail src tail_gate vss vss sg13_hv_nmos w=60u l=2u ng=6 $ six times xtail_ref, 60 uA
+xtail_ref tail_gate tail_gate vss vss sg13_hv_nmos w=20u l=4u $ twice the vbn unit density, long for tail match
+xtail_a src_a tail_gate vss vss sg13_hv_nmos w=60u l=4u ng=3 $ three times xtail_ref, 30 uA; their mismatch reaches the output divided by 1 + gm*R/2
+xtail_b src_b tail_gate vss vss sg13_hv_nmos w=60u l=4u ng=3 $ matches xtail_a
 
-* input pair
-xm1 da inp src vss sg13_hv_nmos w=22.2u l=9u ng=2 $ W/L 2.46 gives gm1 = 119 uS at 30 uA, 200 um2 leaves offset room for the mirrors
-xm2 db inn src vss sg13_hv_nmos w=22.2u l=9u ng=2 $ matches xm1
+* input pair, degenerated
+* gm*R/2 = 0.74 halves the compression at 150 mV, and W/L 16 puts the device gm at 205 uS, so that gm1 stays at 119 uS
+xm1 da inp src_a vss sg13_hv_nmos w=48u l=3u ng=2 $ 144 um2, about 0.8 mV of pair offset
+xm2 db inn src_b vss sg13_hv_nmos w=48u l=3u ng=2 $ matches xm1
+xdegen src_a src_b vss rppd w=1u l=28u $ 7.2 kohm
 
 * pmos diode loads, two replica units each
 xp1 da da vdd vdd sg13_hv_pmos w=10u l=2.1u ng=2 $ 20 uA near 0.5 V overdrive, area capped by the da pole
@@ -53,7 +57,8 @@ xcx_res cxs vss vss rppd w=0.5u l=112u $ sets vcx so that diode and cascode both
 * off-state clamps
 * src goes to vdd so that the pair stays off with its inputs at 1.65 V.
 * na and nb go to vdd so that the mirror devices hold z1, z1a, z2 and z2b at vss.
-xoff_src src en vdd vdd sg13_hv_pmos w=1u l=0.5u $ switch, rated length
+xoff_src_a src_a en vdd vdd sg13_hv_pmos w=1u l=0.5u $ switch, rated length
+xoff_src_b src_b en vdd vdd sg13_hv_pmos w=1u l=0.5u $ switch, rated length
 xoff_da da en vdd vdd sg13_hv_pmos w=1u l=0.5u $ switch, rated length
 xoff_db db en vdd vdd sg13_hv_pmos w=1u l=0.5u $ switch, rated length
 xoff_y1n y1n en vdd vdd sg13_hv_pmos w=1u l=0.5u $ switch, rated length
