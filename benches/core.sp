@@ -81,18 +81,18 @@ show all : vds vdss vgs vsb > core_off.txt
 let off_idd_ua = -1e6*i(vcore)
 echo "off_idd_ua = $&off_idd_ua"
 
-* im at 50, 100 and 150 mV from the pair bench's gm1 at this corner: 118 uS at tt, 94 ss_hot, 128 ss_cold, 137 ff_cold
+* im at 50, 100 and 150 mV from the pair bench's gm1 at this corner: 119 uS at tt, 101 ss_hot, 117 ss_cold, 135 ff_cold
 let supply = v(vdd)
 let celsius_now = v(celsius)
-let gm1_us = 118
+let gm1_us = 119
 if supply > 3.45
-  let gm1_us = 137
+  let gm1_us = 135
 else
   if celsius_now > 75
-    let gm1_us = 94
+    let gm1_us = 101
   end
   if celsius_now < 0
-    let gm1_us = 128
+    let gm1_us = 117
   end
 end
 let im_chord = gm1_us*0.05
