@@ -137,6 +137,19 @@ Core offset at the revised currents
 Bias and DAC
 ------------
 
+Output pulsing the wrong way after enable
+   With en rising through its 10 kΩ at code 63 and 50 mV of DC input, the whole channel first pulsed the
+   wrong way, −7.1 µA about 0.29 µs after the edge at tt and −5.2, −7.6 and −8.1 µA at ss_hot, ss_cold and
+   ff_cold (wake bench, schematic pair, drawn core), before settling within 1 % after 3.0 to 3.5 µs. The
+   bias rails and the gain cell were up within 0.12 µs and the pair within 0.27 µs, while the DAC's unit
+   gate vbu, which charges some 20 pF of unit gates from one 10 µA unit, took 1.5 µs to reach 90 % of its
+   level. The pair's turn-on current, common to sqa and sqb, then acted on squarers that carried almost no
+   IX, as an IX of the wrong sign. The gain cell now wakes in two steps: its pedestal bias on en, and its
+   squarers and mirrors on enc, which the bias block raises once a replica of a DAC unit carries half its
+   current. The excursion fell to 0.007, 0.006, 0.038 and 0.036 µA (0.06 to 0.31 % of the final output),
+   and settling moved by 0.03 µs. Gating the whole cell on enc left 0.37 µA at tt, because the pedestal
+   sinks were still unbiased when the mirrors woke, so the pedestal bias wakes first.
+
 Dump node floating at code 63
    At code 63 every unit steers to the outputs, so the dump diode carried no current and the off shunt switches
    saw the whole 3.6 V from drain to gate at ff_cold. A spare unit on the dump node keeps it biased, and the
@@ -189,6 +202,18 @@ Resistors without EXTBlock
 
 Benches and measurement
 -----------------------
+
+Set-up on a system Python
+   ``make test`` installed its Python packages with pip into whatever python3 came first on PATH, which on a
+   fresh Debian machine refuses pip installs (PEP 668). make now builds a virtual environment under
+   build/venv, puts it first on PATH for every step, signoff's post scripts included, and .ci/run installs
+   python3-venv where it is missing. Checked by running ``make`` and .ci/run in a clean clone with Debian's
+   own python3 first on PATH.
+
+Main target before any layout
+   ``make``, the README's first command, ran the channel bench before any GDS existed and stopped at "there is
+   no file build/gds/seigm_core.gds". The main target now builds the environment, the generated netlist and
+   every drawn cell first, and .ci/run runs ``make`` in its clean clone before ``make test``.
 
 Device names in the extracted core
    The core bench read each device by its schematic name, which the extraction renumbers, so it stopped on
@@ -264,4 +289,18 @@ Model THD at 150 mV over the stretch row
    channel gives −50.7 dB. The pair's compression dominates: 1.83 % of its chord at 150 mV at ff_cold
    against the core's 0.56 % (the model bench's pair and core runs). Meeting −46 dB needs about a quarter
    more overdrive in the pair, which lowers gm1 by as much and puts Gm(63) at ss_hot below 162.5 µS unless
-   IY falls with it. The row is a stretch row and was left unmet.
+   IY falls with it. The row is a stretch row and was left unmet at that commit. The attempt below meets it.
+
+THD at 150 mV, attempt 1: source degeneration of the pair
+   The pair's single 60 µA tail was split into one 30 µA tail a side, with a 7.2 kΩ rppd strip between the
+   two sources, so that the resistor carries no DC current and the operating point stays where it was. The
+   input devices went from W/L 2.46 (200 µm²) to W/L 16 (144 µm²), which puts gm·R/2 near 0.74 and gm1 back
+   at 119 µS at tt. Resistor lengths of 21.8, 32.8, 20.6, 30.5 and 28 µm were run on the pair bench at
+   ff_cold, tt and ss_hot before 28 µm was kept. The pair's compression at 150 mV fell from 1.83 % to
+   0.85 % at ff_cold (pair bench). The whole run of the branch with the schematic pair (``signoff run
+   signoff/seigm.toml`` on 968afe5) met every row that was met before: thd_model −48.0 dB at ff_cold
+   (−43.3 before), THD at 100 mV −57.0 and −55.7 dB at codes 16 and 63 (−51.5 and −50.7), Gm(63) 215.2 to
+   275.3 µS (200.3 to 278.9), bandwidth 13.10 MHz (13.46), offset −8.4 to 9.3 mV (−10.6 to 9.0), margin_pair
+   108.1 mV (106.3), CMRR 76.4 dB (79.7), pole_da 38.09 MHz against its 38 MHz stretch row. The tails'
+   mismatch now reaches the output divided by 1 + gm·R/2, and their units are 240 µm² each for it. One
+   attempt was enough, and the pair was drawn at these sizes.
