@@ -144,7 +144,7 @@ proc ntie {x0 x1 y} {
 # outline: the substrate ring's left, bottom and top edges, and the devices' left edge
 set ring_left 0.0
 set ring_bottom -32.5
-set ring_top 58.5
+set ring_top 64.5
 set left 14.0
 
 # channel: one metal4 line a net; vss and vdd come first, so that no other net's track crosses the via stacks
@@ -257,9 +257,12 @@ foreach side {1 -1} {
 }
 
 # vbn units, nmos cascode replicas, nmos switches and the bias resistors
-set y 32.5
-band $y 3.37 {vcnres vdd vcures en enb helper vcp vbp} \
-    {vss vcoutres vcpres enb iref vbn vcn vbpsnk vbu vbusnk vcu vcout}
+# the resistor nets take tracks beyond the strip heads, so that no metal runs over a resistor body: the
+# extraction leaves each body a node held by capacitors alone, and its coupling to other nets stopped the
+# gmcode transient under KLU (timestep too small at ss_cold); "-" keeps a slot free
+set y 34.0
+band $y 3.37 {en enb helper vcp vbp - - - - - - - - vcnres vdd vcures vss} \
+    {enb iref vbn vcn vbpsnk vbu vbusnk vcu vcout - - - - vss vcoutres vcpres}
 
 # vbn units: two fingers each, common-centroid (R reference diode, H helper, P vbp sink, C vcp sink)
 set x [expr {$left + 1.61}]
@@ -337,11 +340,11 @@ proc link {a b side} {
         [expr {[lindex $::geometry($b) 0] + 0.18}] [expr {$y + 0.185}]
 }
 
-# a strip head's metal2 is under the minimum area (M2.d), so its terminal pad runs 0.5 um along the strip
+# a strip head's metal2 is under the minimum area (M2.d), so its terminal pad runs on 0.35 um past the head
 proc terminal {name end net side} {
     set x [lindex $::geometry($name) 0]
     set y [head $name $end]
-    rect metal2 [expr {$x - 0.18}] [expr {$y + 0.15 * $end}] [expr {$x + 0.18}] [expr {$y - 0.35 * $end}]
+    rect metal2 [expr {$x - 0.18}] [expr {$y - 0.15 * $end}] [expr {$x + 0.18}] [expr {$y + 0.35 * $end}]
     pin $x $y $net $side
 }
 
@@ -366,7 +369,7 @@ foreach {resistor count start from to} {
     terminal ${resistor}_$count $end {*}$to
 }
 foreach name {xdummy_res_a_1 xdummy_res_b_1} {
-    terminal $name 1 vss -1
+    terminal $name 1 vss 1
     terminal $name -1 vss -1
 }
 tracks
@@ -378,7 +381,7 @@ foreach side {1 -1} {
 }
 
 # pmos band, one n-well on vdd
-set y 50.0
+set y 56.0
 band $y 2.87 {en helper vbp vcn vcu vcout vcp vbu} {vdd enb helper vcp vbp vbpmid vbumid vcpres}
 
 # vbp units: two fingers each, common-centroid (H helper diode, N vcn, U vcu and O vcout sources, T vbp and
