@@ -31,7 +31,7 @@ xcopy_cas_b sum_b stack_gate copy_b copy_b sg13_hv_pmos w=48.8u l=3u ng=4 $ four
 * pedestal replica
 xrep_source rep_top vbp vdd vdd sg13_hv_pmos w=10u l=2u $ one vbp unit, 10 uA
 xrep_cascode rep_gate vcp rep_top vdd sg13_hv_pmos w=10u l=1u $ vcp cascode of the unit
-xrep_diode rep_gate rep_gate rep_source vss sg13_hv_nmos w=60u l=6u ng=2 $ two sink fingers at 5 uA each
+xrep_diode rep_gate rep_gate rep_source vss sg13_hv_nmos w=60u l=6u ng=4 $ two sink fingers at 5 uA each, drawn as four halves
 xrep_res rep_source vss vss rppd w=2u l=115u b=0 $ two resistor units, 0.15 V of degeneration
 
 * pedestal cascode gate
@@ -42,26 +42,26 @@ xcas_diode cas_gate cas_gate cas_res vss sg13_hv_nmos w=10u l=1u $ one pedestal 
 xcas_res cas_res vss vss rppd w=0.5u l=88u b=0 $ puts the sink drains near 0.5 V, which splits the margin between sink and cascode at ss_hot
 
 * pedestal sinks, 35 uA each
-xped_a ped_a rep_gate ped_source_a vss sg13_hv_nmos w=210u l=6u ng=7 $ seven replica fingers, long for vt match off the signal path
+xped_a ped_a rep_gate ped_source_a vss sg13_hv_nmos w=210u l=6u ng=14 $ seven replica fingers drawn as fourteen halves, long for vt match off the signal path
 xped_res_a ped_source_a vss vss rppd w=7u l=115u b=0 $ seven resistor units
 xped_cas_a sum_a cas_gate ped_a vss sg13_hv_nmos w=40u l=1u ng=4 $ four gate replica fingers
-xped_b ped_b rep_gate ped_source_b vss sg13_hv_nmos w=210u l=6u ng=7 $ seven replica fingers
+xped_b ped_b rep_gate ped_source_b vss sg13_hv_nmos w=210u l=6u ng=14 $ seven replica fingers drawn as fourteen halves
 xped_res_b ped_source_b vss vss rppd w=7u l=115u b=0 $ seven resistor units
 xped_cas_b sum_b cas_gate ped_b vss sg13_hv_nmos w=40u l=1u ng=4 $ four gate replica fingers
 
 * output mirror a
-xsum_diode_a sum_a sum_a vss vss sg13_hv_nmos w=7u l=3.5u $ carries 5 to 29 uA, overdrive sized for headroom at ss_hot
-xdirect_a outn sum_a vss vss sg13_hv_nmos w=14u l=3.5u ng=2 $ 1:2 copy, sinks from outn
-xcross_a cross_a sum_a vss vss sg13_hv_nmos w=7u l=3.5u $ 1:1 copy into the cross path
-xcross_diode_a cross_a cross_a vdd vdd sg13_hv_pmos w=6u l=1.5u $ high overdrive for match, the pole stays near 90 MHz at ss_hot
-xcross_copy_a outp cross_a vdd vdd sg13_hv_pmos w=12u l=1.5u ng=2 $ 1:2 copy, sources outp
+xsum_diode_a sum_a sum_a vss vss sg13_hv_nmos w=7u l=3.5u ng=2 $ carries 5 to 29 uA, overdrive sized for headroom at ss_hot
+xdirect_a outn sum_a vss vss sg13_hv_nmos w=14u l=3.5u ng=4 $ 1:2 copy, sinks from outn
+xcross_a cross_a sum_a vss vss sg13_hv_nmos w=7u l=3.5u ng=2 $ 1:1 copy into the cross path
+xcross_diode_a cross_a cross_a vdd vdd sg13_hv_pmos w=6u l=1.5u ng=2 $ high overdrive for match, the pole stays near 90 MHz at ss_hot
+xcross_copy_a outp cross_a vdd vdd sg13_hv_pmos w=12u l=1.5u ng=4 $ 1:2 copy, sources outp
 
 * output mirror b
-xsum_diode_b sum_b sum_b vss vss sg13_hv_nmos w=7u l=3.5u $ carries 5 to 29 uA, overdrive sized for headroom at ss_hot
-xdirect_b outp sum_b vss vss sg13_hv_nmos w=14u l=3.5u ng=2 $ 1:2 copy, sinks from outp
-xcross_b cross_b sum_b vss vss sg13_hv_nmos w=7u l=3.5u $ 1:1 copy into the cross path
-xcross_diode_b cross_b cross_b vdd vdd sg13_hv_pmos w=6u l=1.5u $ high overdrive for match
-xcross_copy_b outn cross_b vdd vdd sg13_hv_pmos w=12u l=1.5u ng=2 $ 1:2 copy, sources outn
+xsum_diode_b sum_b sum_b vss vss sg13_hv_nmos w=7u l=3.5u ng=2 $ carries 5 to 29 uA, overdrive sized for headroom at ss_hot
+xdirect_b outp sum_b vss vss sg13_hv_nmos w=14u l=3.5u ng=4 $ 1:2 copy, sinks from outp
+xcross_b cross_b sum_b vss vss sg13_hv_nmos w=7u l=3.5u ng=2 $ 1:1 copy into the cross path
+xcross_diode_b cross_b cross_b vdd vdd sg13_hv_pmos w=6u l=1.5u ng=2 $ high overdrive for match
+xcross_copy_b outn cross_b vdd vdd sg13_hv_pmos w=12u l=1.5u ng=4 $ 1:2 copy, sources outn
 
 * off-state clamps
 * the pedestal bias wakes with en, the squarers and mirrors with enc once the dac carries current, so that the

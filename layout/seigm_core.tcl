@@ -20,8 +20,26 @@ proc device {name type x y w l nf {guard 1}} {
     set ::geometry($name) [list $x $y $w $l $nf]
 }
 
+# resistor strips are turned a quarter clockwise, so that they run along x; strip k counts down from the top
 proc resistor {name x y w l nx} {
-    place $name rppd $x $y w $w l $l nx $nx bar 0
+    box 0 0 0 0
+    magic::gencell sg13g2::rppd $name w $w l $l nx $nx bar 0
+    select cell $name
+    clockwise 90
+    select cell $name
+    lassign [box values] x0 y0 x1 y1
+    move to [expr {$x - ($x1 - $x0) / 2.0}]um [expr {$y - ($y1 - $y0) / 2.0}]um
+    set ::geometry($name) [list $x $y $w $l $nx]
+}
+
+proc lane {name k} {
+    lassign $::geometry($name) x y w l nx
+    expr {$y + (($nx - 1) / 2.0 - $k) * ($w + 0.48)}
+}
+
+proc head {name side} {
+    lassign $::geometry($name) x y w l nx
+    expr {$x + $side * ($l / 2.0 + 0.24)}
 }
 
 proc strip {name k} {
@@ -37,13 +55,6 @@ proc bar {name side} {
 proc ring {name side} {
     lassign $::geometry($name) x y w l nf
     expr {$x + $side * ($nf * ($l + 0.38) / 2.0 + 0.57)}
-}
-
-# metal3 tracks of a device row, 1.2 um apart from 4.8 um below its middle, in the order given
-proc slots {y nets} {
-    foreach net $nets offset {-4.8 -3.6 -2.4 -1.2 0 1.2 2.4} {
-        set ::slot($net) [expr {$y + $offset}]
-    }
 }
 
 proc centre {name} { lindex $::geometry($name) 0 }
@@ -67,12 +78,13 @@ proc via {layers x y {size 0.3}} {
     }
 }
 
+# metal3 runs along x and metal4 along y
 proc track {y x0 x1} {
-    rect metal3 [expr {$x0 - 0.15}] [expr {$y - 0.15}] [expr {$x1 + 0.15}] [expr {$y + 0.15}]
+    rect metal3 [expr {min($x0, $x1) - 0.15}] [expr {$y - 0.15}] [expr {max($x0, $x1) + 0.15}] [expr {$y + 0.15}]
 }
 
 proc riser {x y0 y1} {
-    rect metal4 [expr {$x - 0.15}] [expr {$y0 - 0.15}] [expr {$x + 0.15}] [expr {$y1 + 0.15}]
+    rect metal4 [expr {$x - 0.15}] [expr {min($y0, $y1) - 0.15}] [expr {$x + 0.15}] [expr {max($y0, $y1) + 0.15}]
 }
 
 proc drop {name k y} { via via2 [strip $name $k] $y }
@@ -87,7 +99,7 @@ proc gate {name side x y} {
     up $x $y
 }
 
-# diode: drain strip k joined to the top gate bar
+# diode: drain strip k joined to the top gate bar in metal3
 proc diode {name k} {
     set x [strip $name $k]
     set g [bar $name 1]
@@ -99,29 +111,42 @@ proc diode {name k} {
     rect metal3 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$gx + 0.15}] [expr {$g + 0.15}]
 }
 
-# enable clamp, 2 um wide: drain track to the line at drain, source and ring to the line at rail, and the
-# gate to the line at gate or, with no gate line, up to metal4 at x + 0.3 for a jog drawn by the caller
-proc clamp {name type x y drain rail {gate ""}} {
+# strip k joined to the gate bar on side in metal2, for diodes and dummies of single fingers
+proc strap {name k side} {
+    set x [strip $name $k]
+    lassign $::geometry($name) cx cy w l nf
+    set g [bar $name $side]
+    rect metal2 [expr {$x - 0.1}] [expr {$cy + $side * (0.45 * $w - 0.1)}] [expr {$x + 0.1}] $g
+    rect metal2 [expr {[strip $name 0] - 0.1}] [expr {$g - 0.145}] [expr {[strip $name $nf] + 0.1}] [expr {$g + 0.145}]
+}
+
+# metal5 runs along x, for the supplies, the bias gates and the enables; lift takes a gate bar up to it
+proc line {y x0 x1} {
+    rect metal5 [expr {min($x0, $x1) - 0.15}] [expr {$y - 0.15}] [expr {max($x0, $x1) + 0.15}] [expr {$y + 0.15}]
+}
+proc lift {x y} {
+    via via2 $x $y
+    via {via3 via4} $x $y 0.4
+}
+proc down {x y} { via via4 $x $y 0.4 }
+
+# enable clamp, 2 um wide: drain strip to the metal4 line at drain (or left to the caller), source and ring
+# to the line at rail, and the gate lifted to metal5, where the caller draws its enable
+proc clamp {name type x y drain rail} {
     set l [expr {$type eq "sg13_hv_pmos" ? 0.5 : 0.6}]
     device $name $type $x $y 2 $l 1
     set d [expr {$y - 0.45}]
     set s [expr {$y + 0.45}]
     drop $name 0 $d
-    track $d [strip $name 0] $drain
-    up $drain $d
+    if {$drain ne ""} {
+        track $d [strip $name 0] $drain
+        up $drain $d
+    }
     drop $name 1 $s
     tie $name 1 $s
     track $s [expr {min($rail, [strip $name 1])}] [expr {max($rail, [ring $name 1])}]
     up $rail $s
-    set g [bar $name 1]
-    via via2 $x $g
-    if {$gate eq ""} {
-        rect metal3 [expr {$x - 0.15}] [expr {$g - 0.15}] [expr {$x + 0.45}] [expr {$g + 0.15}]
-        up [expr {$x + 0.3}] $g
-    } else {
-        track $g $gate $x
-        up $gate $g
-    }
+    lift $x [bar $name 1]
 }
 
 proc name {net layer x y} {
@@ -129,12 +154,145 @@ proc name {net layer x y} {
     label $net c $layer
 }
 
+# substrate and well ties: 0.36 um strips of contacted p+ or n+ diffusion with metal1 over them
+# a lone strip is trimmed at both ends to 0.36 um plus whole contact pitches, because Magic centres the
+# contacts and leaves less than the 0.07 um end enclosure otherwise; rings and strips that end on a ring are not
+proc tap {type x0 y0 x1 y1} {
+    set along [expr {max($x1 - $x0, $y1 - $y0)}]
+    set trim [expr {($along - 0.36 - 0.34 * floor(($along - 0.36) / 0.34 + 1e-6)) / 2.0}]
+    if {$x1 - $x0 > $y1 - $y0} {
+        rect $type [expr {$x0 + $trim}] $y0 [expr {$x1 - $trim}] $y1
+    } else {
+        rect $type $x0 [expr {$y0 + $trim}] $x1 [expr {$y1 - $trim}]
+    }
+}
 proc ptie {x0 y0 x1 y1} { rect hvpsc $x0 $y0 $x1 $y1 }
+proc ntie {x0 y0 x1 y1} { tap hvnsc $x0 $y0 $x1 $y1 }
 
-# loop array, common-centroid: each unit in its own well, tied to its source
+proc ptap_ring {x0 y0 x1 y1} {
+    ptie $x0 $y0 $x1 [expr {$y0 + 0.36}]
+    ptie $x0 [expr {$y1 - 0.36}] $x1 $y1
+    ptie $x0 $y0 [expr {$x0 + 0.36}] $y1
+    ptie [expr {$x1 - 0.36}] $y0 $x1 $y1
+}
+
+# pedestal sinks and their replica: four rows of 15 um fingers, a dummy at each end of every row, in a
+# plan that maps onto itself under a half turn about the centre, so that the a, b and replica fingers share
+# one centroid; the plan is also mirror-symmetric with a and b exchanged
+set px 38.2
+set py 66.5
+set pedrows [list [expr {$py + 26.5}] [expr {$py + 9.5}] [expr {$py - 9.5}] [expr {$py - 26.5}]]
+set pedplan {
+    {a b a b a b a b}
+    {a b a r r b a b}
+    {b a b r r a b a}
+    {b a b a b a b a}
+}
+set drains {a ped_a b ped_b r rep_gate}
+set sources {a ped_source_a b ped_source_b r rep_source}
+set prefix {a xped_a b xped_b r xrep_diode}
+
+# banks of metal4 risers over the dummy columns, mirrored with a and b exchanged
+set left [expr {$px - 4.5 * 7.22}]
+set right [expr {$px + 4.5 * 7.22}]
+set order {vss ped_source_a rep_source ped_source_b ped_a rep_gate ped_b}
+set mirror {vss ped_source_b rep_source ped_source_a ped_b rep_gate ped_a}
+foreach net $order k {-1.8 -1.2 -0.6 0 0.6 1.2 1.8} { set bank(left,$net) [expr {$left + $k}] }
+foreach net $mirror k {1.8 1.2 0.6 0 -0.6 -1.2 -1.8} { set bank(right,$net) [expr {$right + $k}] }
+
+# row tracks: gate on the top bars, drains above the middle, sources below
+set offset(rep_gate_bar) 7.72
+set offset(ped_a) 4.8
+set offset(rep_gate) 3.6
+set offset(ped_b) 2.4
+set offset(vss) 0
+set offset(ped_source_a) -2.4
+set offset(rep_source) -3.6
+set offset(ped_source_b) -4.8
+
+set count(a) 0
+set count(b) 0
+set count(r) 0
+set dummies 0
+foreach y $pedrows kinds $pedplan {
+    set row [concat d $kinds d]
+    for {set c 0} {$c < 10} {incr c} {
+        set kind [lindex $row $c]
+        set x [expr {$px + ($c - 4.5) * 7.22}]
+        if {$kind eq "d"} {
+            set name xped_dummy_[incr dummies]
+            device $name sg13_hv_nmos $x $y 15 6 1 0
+            strap $name 0 -1
+            strap $name 1 -1
+            drop $name 1 [expr {$y + $offset(vss)}]
+            continue
+        }
+        set name [dict get $prefix $kind][incr count($kind)]
+        device $name sg13_hv_nmos $x $y 15 6 1 0
+        via via2 $x [bar $name 1]
+        drop $name 0 [expr {$y + $offset([dict get $drains $kind])}]
+        drop $name 1 [expr {$y + $offset([dict get $sources $kind])}]
+    }
+    foreach net {ped_a rep_gate ped_b vss ped_source_a rep_source ped_source_b} {
+        set ty [expr {$y + $offset($net)}]
+        track $ty $bank(left,$net) $bank(right,$net)
+        up $bank(left,$net) $ty
+        up $bank(right,$net) $ty
+    }
+    set ty [expr {$y + $offset(rep_gate_bar)}]
+    track $ty $bank(left,rep_gate) $bank(right,rep_gate)
+    up $bank(left,rep_gate) $ty
+    up $bank(right,rep_gate) $ty
+}
+set top [expr {[lindex $pedrows 0] + $offset(rep_gate_bar)}]
+set bottom [expr {[lindex $pedrows 3] + $offset(ped_source_b)}]
+foreach net $order {
+    riser $bank(left,$net) $bottom $top
+    riser $bank(right,$net) $bottom $top
+}
+
+# substrate ring of the pedestal rows, with a strip across the middle; strapped to the vss tracks of the rows
+set pedring [list [expr {$px - 37.2}] [expr {$py - 35.3}] [expr {$px + 37.2}] [expr {$py + 35.3}]]
+ptap_ring {*}$pedring
+ptie [expr {$px - 37.2}] [expr {$py - 0.18}] [expr {$px + 37.2}] [expr {$py + 0.18}]
+foreach y $pedrows {
+    track $y [expr {$px - 37.02}] $bank(left,vss)
+    track $y $bank(right,vss) [expr {$px + 37.02}]
+    via {via1 via2} [expr {$px - 37.02}] $y 0.4
+    via {via1 via2} [expr {$px + 37.02}] $y 0.4
+}
+
+# degeneration resistors: one row of 19 strips, a dummy at each end and in the middle, with the a, b and
+# replica strips placed so that the three groups share one centroid (sums of positions 56, 56 and 16)
+set rx 60.0
+set ry 15.0
+resistor xres $rx $ry 1 115 19
+set resplan {d a b a b a b b r d r a b a a b a b d}
+set nets {a ped_source_a b ped_source_b r rep_source d vss}
+set hx [head xres -1]
+set fx [head xres 1]
+set k 0
+foreach kind $resplan {
+    set net [dict get $nets $kind]
+    set y [lane xres $k]
+    via via2 $hx $y
+    track $y $hx $bank(left,$net)
+    up $bank(left,$net) $y
+    incr k
+}
+foreach net {vss ped_source_a rep_source ped_source_b} { riser $bank(left,$net) [lane xres 18] $bottom }
+rect metal2 [expr {$fx - 0.15}] [lane xres 18] [expr {$fx + 0.15}] [lane xres 0]
+
+# loop array, common-centroid: each unit in its own well, tied to its source, a and b mirrored about the
+# middle column; each row's a and b tracks share one height and run out to opposite banks
+# no dummy units: every unit sits alone in its own well and guard ring, so each gate sees the same ring and
+# well edge within 3 um, and every a and b device of the loops lies on the outer ring of the array, so an edge
+# effect is common to both squarers
+set lx 96.0
+set ly 66.5
 set unit {12.2 3 1}
-set columns {20 28.4 36.8 45.2}
-set rows {150 132.6 115.2 97.8}
+set columns [list [expr {$lx - 12.6}] [expr {$lx - 4.2}] [expr {$lx + 4.2}] [expr {$lx + 12.6}]]
+set rows [list [expr {$ly + 26.1}] [expr {$ly + 8.7}] [expr {$ly - 8.7}] [expr {$ly - 26.1}]]
 set plan {
     {xdiode_a1 xstack_a1 xstack_b1 xdiode_b1}
     {xcopy_a1 xstack_top1 xstack_bottom1 xcopy_b1}
@@ -147,506 +305,523 @@ foreach y $rows names $plan {
     }
 }
 
-# left and right risers of the array nets
-set left(vdd) 13.4
-set left(stack_gate) 14.0
-set left(copy_a) 14.6
-set left(sum_a) 15.2
-set left(sqa) 15.8
-set right(sqb) 49.4
-set right(sum_b) 50.0
-set right(copy_b) 50.6
-set right(stack_mid) 51.2
-set right(vdd) 51.8
+# banks of risers beside the array, mirrored with a and b exchanged, and the shared nets in the middle
+set order {vdd copy_a copy_b sum_a sum_b sqa sqb}
+set mirror {vdd copy_b copy_a sum_b sum_a sqb sqa}
+foreach net $order k {-19.8 -19.2 -18.6 -18.0 -17.4 -16.8 -16.2} { set bank(west,$net) [expr {$lx + $k}] }
+foreach net $mirror k {19.8 19.2 18.6 18.0 17.4 16.8 16.2} { set bank(east,$net) [expr {$lx + $k}] }
+set middle(stack_gate) [expr {$lx - 0.45}]
+set middle(stack_mid) [expr {$lx + 0.45}]
 
-# rows 0 and 3: diodes and stacked devices
-foreach r {0 3} {
-    slots [lindex $rows $r] {vdd sqa sqb sum_a sum_b stack_gate}
-    foreach side {a b} {
-        set d xdiode_${side}[expr {$r == 0 ? 1 : 2}]
-        set s xstack_${side}[expr {$r == 0 ? 1 : 2}]
-        drop $d 0 $slot(sq$side)
+# rows 0 and 3: diodes and stacked devices, a on the west in row 0 and on the east in row 3
+foreach r {0 3} near {a b} far {b a} {
+    set y [lindex $rows $r]
+    set slot(vdd) [expr {$y + 2.4}]
+    set slot(sq) [expr {$y + 1.2}]
+    set slot(sum) [expr {$y}]
+    set slot(stack_gate) [expr {$y - 1.2}]
+    lassign [lindex $plan $r] west_diode west_stack east_stack east_diode
+    foreach d [list $west_diode $east_diode] s [list $west_stack $east_stack] {
+        drop $d 0 $slot(sq)
         drop $d 1 $slot(vdd)
         tie $d 1 $slot(vdd)
         diode $d 0
-        drop $s 0 $slot(sum_$side)
-        drop $s 1 $slot(sq$side)
-        tie $s 1 $slot(sq$side)
+        drop $s 0 $slot(sum)
+        drop $s 1 $slot(sq)
+        tie $s 1 $slot(sq)
         gate $s -1 [centre $s] $slot(stack_gate)
     }
-    track $slot(vdd) $left(vdd) $right(vdd)
-    track $slot(sqa) $left(sqa) [expr {[lindex $columns 3] + 2.3}]
-    track $slot(sqb) [expr {[lindex $columns 0] - 1.7}] $right(sqb)
-    track $slot(sum_a) $left(sum_a) [expr {[lindex $columns 2] - 1.7}]
-    track $slot(sum_b) [expr {[lindex $columns 1] - 1.7}] $right(sum_b)
-    track $slot(stack_gate) $left(stack_gate) [lindex $columns 2]
-    foreach net {vdd sqa sum_a stack_gate} { up $left($net) $slot($net) }
-    foreach net {vdd sqb sum_b} { up $right($net) $slot($net) }
+    track $slot(vdd) $bank(west,vdd) $bank(east,vdd)
+    track $slot(sq) $bank(west,sq$near) [ring $west_stack 1]
+    track $slot(sq) [strip $east_stack 1] $bank(east,sq$far)
+    track $slot(sum) $bank(west,sum_$near) [strip $west_stack 0]
+    track $slot(sum) [strip $east_stack 0] $bank(east,sum_$far)
+    track $slot(stack_gate) [centre $west_stack] [centre $east_stack]
+    up $bank(west,vdd) $slot(vdd)
+    up $bank(east,vdd) $slot(vdd)
+    up $bank(west,sq$near) $slot(sq)
+    up $bank(east,sq$far) $slot(sq)
+    up $bank(west,sum_$near) $slot(sum)
+    up $bank(east,sum_$far) $slot(sum)
+    up $middle(stack_gate) $slot(stack_gate)
 }
 
 # rows 1 and 2: copies and the iy stack
-foreach r {1 2} {
-    slots [lindex $rows $r] {vdd sqa sqb copy_a copy_b stack_mid stack_gate}
-    set n [expr {$r == 1 ? 1 : 2}]
-    foreach side {a b} {
-        set c xcopy_${side}$n
-        drop $c 0 $slot(copy_$side)
+foreach r {1 2} near {a b} far {b a} {
+    set y [lindex $rows $r]
+    set slot(vdd) [expr {$y + 2.4}]
+    set slot(copy) [expr {$y + 1.2}]
+    set slot(sq) [expr {$y}]
+    set slot(stack_mid) [expr {$y - 1.2}]
+    set slot(stack_gate) [expr {$y - 2.4}]
+    lassign [lindex $plan $r] west_copy inner_west inner_east east_copy
+    foreach c [list $west_copy $east_copy] {
+        drop $c 0 $slot(copy)
         drop $c 1 $slot(vdd)
         tie $c 1 $slot(vdd)
-        gate $c -1 [centre $c] $slot(sq$side)
+        gate $c -1 [centre $c] $slot(sq)
     }
-    drop xstack_top$n 0 $slot(stack_mid)
-    drop xstack_top$n 1 $slot(vdd)
-    tie xstack_top$n 1 $slot(vdd)
-    diode xstack_top$n 0
-    drop xstack_bottom$n 0 $slot(stack_gate)
-    drop xstack_bottom$n 1 $slot(stack_mid)
-    tie xstack_bottom$n 1 $slot(stack_mid)
-    diode xstack_bottom$n 0
-    track $slot(vdd) $left(vdd) $right(vdd)
-    track $slot(sqa) $left(sqa) [lindex $columns 3]
-    track $slot(sqb) [lindex $columns 0] $right(sqb)
-    track $slot(copy_a) $left(copy_a) [expr {[lindex $columns 3] - 1.7}]
-    track $slot(copy_b) [expr {[lindex $columns 0] - 1.7}] $right(copy_b)
-    track $slot(stack_mid) [expr {[lindex $columns 1] - 1.7}] $right(stack_mid)
-    track $slot(stack_gate) $left(stack_gate) [expr {[lindex $columns 2] - 1.7}]
-    foreach net {vdd sqa copy_a stack_gate} { up $left($net) $slot($net) }
-    foreach net {vdd sqb copy_b stack_mid} { up $right($net) $slot($net) }
+    foreach name [list $inner_west $inner_east] {
+        diode $name 0
+        if {[string match xstack_top* $name]} {
+            drop $name 0 $slot(stack_mid)
+            drop $name 1 $slot(vdd)
+            tie $name 1 $slot(vdd)
+        } else {
+            drop $name 0 $slot(stack_gate)
+            drop $name 1 $slot(stack_mid)
+            tie $name 1 $slot(stack_mid)
+            set bottom_drain [strip $name 0]
+        }
+    }
+    track $slot(vdd) $bank(west,vdd) $bank(east,vdd)
+    track $slot(copy) $bank(west,copy_$near) [strip $west_copy 0]
+    track $slot(copy) [strip $east_copy 0] $bank(east,copy_$far)
+    track $slot(sq) $bank(west,sq$near) [centre $west_copy]
+    track $slot(sq) [centre $east_copy] $bank(east,sq$far)
+    track $slot(stack_mid) [strip $inner_west 0] [ring $inner_east 1]
+    track $slot(stack_gate) $middle(stack_gate) $bottom_drain
+    up $bank(west,vdd) $slot(vdd)
+    up $bank(east,vdd) $slot(vdd)
+    up $bank(west,copy_$near) $slot(copy)
+    up $bank(east,copy_$far) $slot(copy)
+    up $bank(west,sq$near) $slot(sq)
+    up $bank(east,sq$far) $slot(sq)
+    up $middle(stack_mid) $slot(stack_mid)
+    up $middle(stack_gate) $slot(stack_gate)
 }
 
-# copy cascodes
-set y 80.4
-device xcopy_cas_a sg13_hv_pmos 22.5 $y 12.2 3 4
-device xcopy_cas_b sg13_hv_pmos 42.5 $y 12.2 3 4
+# tracks over the array that join the two banks, in an order that gives each a net the neighbours of its b net
+set joins {copy_a sqa sum_a sum_b sqb copy_b}
+set j 0
+foreach net $joins {
+    set join($net) [expr {$ly + 36.0 - 0.6 * $j}]
+    track $join($net) $bank(west,$net) $bank(east,$net)
+    up $bank(west,$net) $join($net)
+    up $bank(east,$net) $join($net)
+    incr j
+}
+set low [expr {[lindex $rows 3] - 1.2}]
+foreach net $order {
+    riser $bank(west,$net) $low [expr {$ly + 36.0}]
+    riser $bank(east,$net) $low [expr {$ly + 36.0}]
+}
+
+# copy cascodes, mirrored over the array
+set cy [expr {$ly + 45.9}]
+device xcopy_cas_a sg13_hv_pmos [expr {$lx - 9.0}] $cy 12.2 3 4
+device xcopy_cas_b sg13_hv_pmos [expr {$lx + 9.0}] $cy 12.2 3 4
+set slot(sum) [expr {$cy - 1.2}]
+set slot(copy) [expr {$cy - 2.4}]
 set slot(stack_gate) [bar xcopy_cas_a 1]
+foreach side {a b} edge {west east} outer {-1 1} {
+    set name xcopy_cas_$side
+    foreach k {0 2 4} { drop $name $k $slot(sum) }
+    foreach k {1 3} { drop $name $k $slot(copy) }
+    tie $name $outer $slot(copy)
+    track $slot(sum) $bank($edge,sum_$side) [strip $name [expr {$side eq "a" ? 4 : 0}]]
+    track $slot(copy) $bank($edge,copy_$side) [strip $name [expr {$side eq "a" ? 3 : 1}]]
+    up $bank($edge,sum_$side) $slot(sum)
+    up $bank($edge,copy_$side) $slot(copy)
+    riser $bank($edge,sum_$side) $join(sum_$side) $slot(sum)
+    riser $bank($edge,copy_$side) $join(copy_$side) $slot(copy)
+}
 via via2 [finger xcopy_cas_a 1] $slot(stack_gate)
 via via2 [finger xcopy_cas_b 2] $slot(stack_gate)
-track $slot(stack_gate) $left(stack_gate) [finger xcopy_cas_b 2]
-up $left(stack_gate) $slot(stack_gate)
-foreach k {0 2 4} {
-    drop xcopy_cas_a $k [expr {$y - 1.2}]
-    drop xcopy_cas_b $k $y
-}
-foreach k {1 3} {
-    drop xcopy_cas_a $k [expr {$y - 3.6}]
-    drop xcopy_cas_b $k [expr {$y - 2.4}]
-}
-tie xcopy_cas_a 1 [expr {$y - 3.6}]
-tie xcopy_cas_b -1 [expr {$y - 2.4}]
-track [expr {$y - 1.2}] $left(sum_a) [strip xcopy_cas_a 4]
-track $y [strip xcopy_cas_b 0] $right(sum_b)
-track [expr {$y - 3.6}] $left(copy_a) [ring xcopy_cas_a 1]
-track [expr {$y - 2.4}] [ring xcopy_cas_b -1] $right(copy_b)
-up $left(sum_a) [expr {$y - 1.2}]
-up $right(sum_b) $y
-up $left(copy_a) [expr {$y - 3.6}]
-up $right(copy_b) [expr {$y - 2.4}]
+track $slot(stack_gate) [finger xcopy_cas_a 1] [finger xcopy_cas_b 2]
+up $middle(stack_gate) $slot(stack_gate)
+riser $middle(stack_gate) [expr {[lindex $rows 3] - 2.4}] $slot(stack_gate)
+riser $middle(stack_mid) [expr {[lindex $rows 2] - 1.2}] [expr {[lindex $rows 1] - 1.2}]
 
-foreach net {stack_gate copy_a sum_a sqa} { riser $left($net) [expr {$y - 3.6}] [expr {[lindex $rows 0] + 1.2}] }
-foreach net {sqb sum_b copy_b stack_mid} { riser $right($net) [expr {$y - 2.4}] [expr {[lindex $rows 0] + 1.2}] }
-
-# pedestal and cascode bias sources, left column
-set x 6.5
-set line(vbp) 1.0
-set line(vcp) 1.6
-set line(en) 2.2
-set line(rep_top) 3.4
-set line(cas_top) 4.0
-set line(stack_gate) $left(stack_gate)
-set line(copy_a) 5.2
-set line(rep_gate) 10.6
-set line(cas_gate) 11.2
-foreach {source cascode top gate y0} {xrep_source xrep_cascode rep_top rep_gate 150 xcas_source xcas_cascode cas_top cas_gate 122} {
-    set y1 [expr {$y0 - 14}]
-    device $source sg13_hv_pmos $x $y0 10 2 1
-    device $cascode sg13_hv_pmos $x $y1 10 1 1
-    drop $source 0 [expr {$y0 - 2.8}]
-    track [expr {$y0 - 2.8}] $line($top) [strip $source 0]
-    drop $source 1 [expr {$y0 - 4}]
-    tie $source 1 [expr {$y0 - 4}]
-    track [expr {$y0 - 4}] [strip $source 1] $left(vdd)
-    drop $cascode 1 [expr {$y1 + 2.8}]
-    track [expr {$y1 + 2.8}] $line($top) [strip $cascode 1]
-    drop $cascode 0 [expr {$y1 + 1.6}]
-    track [expr {$y1 + 1.6}] [strip $cascode 0] $line($gate)
-    tie $cascode 1 [expr {$y1 - 4}]
-    track [expr {$y1 - 4}] [ring $cascode 1] $left(vdd)
-    foreach {name net} [list $source vbp $cascode vcp] {
-        set g [bar $name -1]
-        via via2 [centre $name] $g
-        track $g $line($net) [centre $name]
-        up $line($net) $g
-    }
-    foreach {net y} [list $top [expr {$y0 - 2.8}] $top [expr {$y1 + 2.8}] $gate [expr {$y1 + 1.6}]] { up $line($net) $y }
-    foreach y [list [expr {$y0 - 4}] [expr {$y1 - 4}]] { up $left(vdd) $y }
+# pedestal cascodes and their bias diode, mirrored about the pedestal rows' axis
+set pc 108.7
+device xped_cas_a sg13_hv_nmos [expr {$px - 9.5}] $pc 10 1 4
+device xcas_diode sg13_hv_nmos $px $pc 10 1 1
+device xped_cas_b sg13_hv_nmos [expr {$px + 9.5}] $pc 10 1 4
+set slot(vss) [expr {$pc + 2.4}]
+set slot(sum) [expr {$pc + 1.2}]
+set slot(ped) [expr {$pc - 1.2}]
+set slot(cas_res) [expr {$pc - 2.4}]
+set slot(cas_gate) [bar xped_cas_a -1]
+foreach side {a b} edge {left right} {
+    set name xped_cas_$side
+    foreach k {0 2 4} { drop $name $k $slot(sum) }
+    foreach k {1 3} { drop $name $k $slot(ped) }
+    foreach k {0 1 2 3} { via via2 [finger $name $k] $slot(cas_gate) }
+    tie $name -1 $slot(vss)
+    tie $name 1 $slot(vss)
+    track $slot(sum) [strip $name 0] [strip $name 4]
 }
-
-# enable clamps of the pmos nodes, drain strip on the left
-foreach {name drain y} {xoff_rep rep_top 98.5 xoff_cas cas_top 92.55 xoff_stack stack_gate 87.17 xoff_copy_a copy_a 81.8} {
-    clamp $name sg13_hv_pmos $x $y $line($drain) $left(vdd) $line(en)
-}
-clamp xoff_sqa sg13_hv_pmos $x 74.5 $left(sqa) $left(vdd) $line(en)
-riser $left(sqa) 74.05 76.8
-track 76.8 $line(copy_a) $left(copy_a)
-up $line(copy_a) 76.8
-riser $line(copy_a) 76.8 81.35
-riser $line(en) 75.72 99.72
-riser $line(vcp) 99.78 130.78
-riser $line(rep_top) 94 147.2
-riser $line(cas_top) 87.5 119.2
-riser $line(vbp) 116.3 145
-
-# enable clamps on the right of the array, gates jogged down to the enable track
-clamp xoff_copy_b sg13_hv_pmos 58.5 81.8 $right(copy_b) $right(vdd) $line(en)
-clamp xoff_mid sg13_hv_pmos 58.5 88 $right(stack_mid) $right(vdd)
-clamp xoff_sqb sg13_hv_pmos 58.5 94 $right(sqb) $right(vdd)
-track 83.02 58.5 58.8
-up 58.8 83.02
-riser 58.8 83.02 [bar xoff_sqb 1]
-
-# cross-path pmos mirrors
-set y 62
-device xcross_copy_a sg13_hv_pmos 20 $y 6 1.5 2
-device xcross_diode_a sg13_hv_pmos 28 $y 6 1.5 1
-device xcross_diode_b sg13_hv_pmos 38 $y 6 1.5 1
-device xcross_copy_b sg13_hv_pmos 46 $y 6 1.5 2
-set line(outp) 17.2
-set line(cross_a) 24.0
-set line(cross_b) 42.0
-set line(outn) 48.8
-set slot(vdd) [expr {$y - 2.4}]
-set slot(out) [expr {$y - 1.2}]
-foreach name {xcross_copy_a xcross_diode_a xcross_diode_b xcross_copy_b} {
-    lassign $geometry($name) cx cy w l nf
-    for {set k 1} {$k <= $nf} {incr k 2} { drop $name $k $slot(vdd) }
-}
-tie xcross_copy_a 1 $slot(vdd)
-tie xcross_diode_a 1 $slot(vdd)
-tie xcross_diode_b -1 $slot(vdd)
-tie xcross_copy_b -1 $slot(vdd)
-track $slot(vdd) $left(vdd) $right(vdd)
-up $left(vdd) $slot(vdd)
-up $right(vdd) $slot(vdd)
-foreach k {0 2} {
-    drop xcross_copy_a $k $slot(out)
-    drop xcross_copy_b $k $slot(out)
-}
-track $slot(out) $line(outp) [strip xcross_copy_a 2]
-track $slot(out) [strip xcross_copy_b 0] $line(outn)
-up $line(outp) $slot(out)
-up $line(outn) $slot(out)
-diode xcross_diode_a 0
-diode xcross_diode_b 0
-set g [bar xcross_copy_a 1]
-foreach {copy diode net} {xcross_copy_a xcross_diode_a cross_a xcross_copy_b xcross_diode_b cross_b} {
-    foreach k {0 1} { via via2 [finger $copy $k] $g }
-    via via2 [centre $diode] $g
-}
-track $g [finger xcross_copy_a 0] [expr {[centre xcross_diode_a] + 0.85}]
-track $g [expr {[centre xcross_diode_b] - 0.7}] [finger xcross_copy_b 1]
-up $line(cross_a) $g
-up $line(cross_b) $g
-
-# output mirrors: one row of single fingers, interdigitated, with dummies at the ends
-set y 47
-set order {xdummy_1 xdirect_a1 xdirect_b1 xcross_a xsum_diode_a xsum_diode_b xcross_b xdirect_b2 xdirect_a2 xdummy_2}
-set i 0
-foreach name $order {
-    device $name sg13_hv_nmos [expr {12.76 + 4.72 * $i}] $y 7 3.5 1 0
-    incr i
-}
-set slot(vss) [expr {$y - 2.0}]
-set slot(outn) [expr {$y - 1.2}]
-set slot(outp) [expr {$y - 0.4}]
-set slot(cross_a) [expr {$y + 0.4}]
-set slot(cross_b) [expr {$y + 1.2}]
-foreach name $order { drop $name 1 $slot(vss) }
-foreach name {xdummy_1 xdummy_2} {
-    drop $name 0 $slot(vss)
-    set g [bar $name -1]
-    via via2 [centre $name] $g
-    rect metal3 [expr {[centre $name] - 0.15}] [expr {$g - 0.15}] [expr {[centre $name] + 0.15}] [expr {$slot(vss) + 0.15}]
-}
-set line(vss_left) 10.0
-set line(vss_right) 58.0
-track $slot(vss) $line(vss_left) $line(vss_right)
-foreach name {xdirect_a1 xdirect_a2} { drop $name 0 $slot(outn) }
-foreach name {xdirect_b1 xdirect_b2} { drop $name 0 $slot(outp) }
-drop xcross_a 0 $slot(cross_a)
-drop xcross_b 0 $slot(cross_b)
-track $slot(outn) [strip xdirect_a1 0] $line(outn)
-track $slot(outp) $line(outp) [strip xdirect_b2 0]
-track $slot(cross_a) $line(cross_a) [strip xcross_a 0]
-track $slot(cross_b) [strip xcross_b 0] $line(cross_b)
-foreach net {outn outp cross_a cross_b} { up $line($net) $slot($net) }
-riser $line(outp) $slot(outp) 60.8
-riser $line(outn) $slot(outn) 60.8
-riser $line(cross_a) $slot(cross_a) 65.22
-riser $line(cross_b) $slot(cross_b) 65.22
-
-# mirror gates: sum_a on the top bars, sum_b on the bottom bars
-set top [bar xcross_a 1]
-set bottom [bar xcross_a -1]
-foreach name {xdirect_a1 xcross_a xsum_diode_a xdirect_a2} { via via2 [centre $name] $top }
-foreach name {xdirect_b1 xsum_diode_b xcross_b xdirect_b2} { via via2 [centre $name] $bottom }
-track $top $left(sum_a) [centre xdirect_a2]
-track $bottom [centre xdirect_b1] $right(sum_b)
-up $left(sum_a) $top
-up $right(sum_b) $bottom
-foreach {name g sign} [list xsum_diode_a $top 1 xsum_diode_b $bottom -1] {
-    set d [strip $name 0]
-    set j [expr {$y + $sign * 2.8}]
-    via via2 $d $j
-    rect metal3 [expr {$d - 0.15}] [expr {$j - 0.15 * $sign}] [expr {$d + 0.15}] [expr {$g + 0.15 * $sign}]
-}
-foreach net {sum_a} { riser $left($net) $top 76.8 }
-foreach net {sum_b} { riser $right($net) $bottom 80.4 }
-riser $left(vdd) $slot(vdd) 159
-riser $right(vdd) $slot(vdd) 159
-
-# substrate ties around the mirror row
-ptie 9.4 52.0 58.6 52.36
-ptie 9.4 41.64 58.6 42.0
-ptie 9.4 41.64 9.76 52.36
-ptie 58.24 41.64 58.6 52.36
-
-
-# enable clamps of the cross-path diodes, between the cross-path mirrors and the copy cascodes
-clamp xoff_cross_a sg13_hv_pmos 25.0 69.6 $line(cross_a) $left(vdd)
-clamp xoff_cross_b sg13_hv_pmos 43.0 69.6 $line(cross_b) $right(vdd)
-foreach x0 {25.3 43.3} {
-    riser $x0 [bar xoff_cross_a 1] 83.02
-    up $x0 83.02
-}
-riser $line(cross_a) 65.22 69.15
-riser $line(cross_b) 65.22 69.15
-
-# iy sink and the nmos enable clamps, left column
-set line(enb) 1.6
-set line(ped_a) 11.8
-set line(ped_b) 12.4
-device xstack_sink sg13_hv_nmos $x 66 5 2 2
-foreach k {0 2} { drop xstack_sink $k 67.6 }
-track 67.6 [strip xstack_sink 0] $left(stack_gate)
-up $left(stack_gate) 67.6
-drop xstack_sink 1 64.6
-tie xstack_sink 1 64.6
-track 64.6 [strip xstack_sink 1] $line(vss_left)
-up $line(vss_left) 64.6
-set g [bar xstack_sink -1]
-foreach k {0 1} { via via2 [finger xstack_sink $k] $g }
-track $g 2.8 [finger xstack_sink 1]
-foreach {name drain y} {xoff_cas_gate cas_gate 57 xoff_ped_a ped_a 52 xoff_ped_b ped_b 47 xoff_rep_gate rep_gate 42} {
-    clamp $name sg13_hv_nmos $x $y $line($drain) $line(vss_left) $line(enb)
-}
-clamp xoff_sum_a sg13_hv_nmos $x 37 $left(sum_a) $line(vss_left) $line(enb)
-riser $line(enb) 38.22 58.22
-
-# pedestal cascodes and their bias diode
-set y 30
-device xped_cas_a sg13_hv_nmos 17.5 $y 10 1 4
-device xcas_diode sg13_hv_nmos 29 $y 10 1 1
-device xped_cas_b sg13_hv_nmos 47 $y 10 1 4
-foreach k {0 2 4} {
-    drop xped_cas_a $k 33.6
-    drop xped_cas_b $k 33.6
-}
-track 33.6 [strip xped_cas_a 0] [strip xped_cas_a 4]
-track 33.6 [strip xped_cas_b 0] $right(sum_b)
-up $left(sum_a) 33.6
-up $right(sum_b) 33.6
-riser $left(sum_a) 33.6 50.72
-riser $right(sum_b) 33.6 43.28
-foreach k {1 3} {
-    drop xped_cas_a $k 31.2
-    drop xped_cas_b $k 28.8
-}
-track 31.2 $line(ped_a) [strip xped_cas_a 3]
-track 28.8 $line(ped_b) [strip xped_cas_b 3]
-up $line(ped_a) 31.2
-up $line(ped_b) 28.8
+track $slot(ped) $bank(left,ped_a) [strip xped_cas_a 3]
+track $slot(ped) [strip xped_cas_b 1] $bank(right,ped_b)
+up $bank(left,ped_a) $slot(ped)
+up $bank(right,ped_b) $slot(ped)
+riser $bank(left,ped_a) $top $slot(ped)
+riser $bank(right,ped_b) $top $slot(ped)
 diode xcas_diode 0
-drop xcas_diode 1 27.6
-set g [bar xped_cas_a -1]
-foreach k {0 1 2 3} {
-    via via2 [finger xped_cas_a $k] $g
-    via via2 [finger xped_cas_b $k] $g
-}
-via via2 [centre xcas_diode] $g
-track $g $line(cas_gate) [finger xped_cas_b 3]
-up $line(cas_gate) $g
-riser $line(cas_gate) $g [expr {122 - 14 + 1.6}]
-foreach name {xped_cas_a xcas_diode xped_cas_b} {
-    tie $name -1 26.4
-    tie $name 1 26.4
-}
-track 26.4 $line(vss_left) $line(vss_right)
-up $line(vss_left) 26.4
-up $line(vss_right) 26.4
+drop xcas_diode 1 $slot(cas_res)
+via via2 $px $slot(cas_gate)
+tie xcas_diode -1 $slot(vss)
+tie xcas_diode 1 $slot(vss)
+track $slot(vss) $bank(left,vss) $bank(right,vss)
+up $bank(left,vss) $slot(vss)
+up $bank(right,vss) $slot(vss)
+track $slot(cas_gate) [finger xped_cas_a 0] [finger xped_cas_b 3]
 
-# pedestal sinks and their replica: two rows of single fingers, interdigitated around the replica
-set line(ped_source_a) 85.4
-set line(ped_source_b) 86.0
-set line(rep_source) 86.6
-set line(vss_far) 87.2
-set pedrows {
-    {2 {xped_dummy_1 xped_a1 xped_b1 xped_b2 xped_a2 xrep_diode1 xped_a3 xped_b3 xped_a4 xped_dummy_2}}
-    {-34 {xped_dummy_3 xped_b4 xped_b5 xped_a5 xrep_diode2 xped_a6 xped_b6 xped_b7 xped_a7 xped_dummy_4}}
+# output mirrors: two rows of 3.5 um fingers in a plan that maps onto itself under a half turn, so that each
+# sum diode, its direct copy and its cross copy share one centroid, a with b; mirror-symmetric with a and b
+# exchanged, with a dummy at each end of every row
+set ox $px
+set outrows {125.5 120.5}
+set outplan {
+    {da xa db sa sb da xb db}
+    {db xb da sb sa db xa da}
 }
-foreach row $pedrows {
-    lassign $row y names
-    set i 0
-    foreach name $names {
-        device $name sg13_hv_nmos [expr {15.61 + 7.22 * $i}] $y 30 6 1 0
-        incr i
-    }
-    set slot(rep_gate) [expr {$y + 12}]
-    set slot(ped_a) [expr {$y + 10.8}]
-    set slot(ped_b) [expr {$y + 9.6}]
-    set slot(ped_source_a) [expr {$y - 9.6}]
-    set slot(ped_source_b) [expr {$y - 10.8}]
-    set slot(rep_source) [expr {$y - 12}]
-    set top [bar [lindex $names 1] 1]
-    set first [centre [lindex $names 1]]
-    set last [centre [lindex $names 8]]
-    foreach name [lrange $names 1 8] { via via2 [centre $name] $top }
-    track $top $line(rep_gate) $last
-    up $line(rep_gate) $top
-    foreach net {ped_a ped_b rep_gate ped_source_a ped_source_b rep_source} {
-        set reach($net) {}
-    }
-    foreach name [lrange $names 1 8] {
-        regexp {x(ped_a|ped_b|rep_diode)} $name all kind
-        set net [expr {$kind eq "rep_diode" ? "rep_gate" : $kind}]
-        set source [dict get {ped_a ped_source_a ped_b ped_source_b rep_gate rep_source} $net]
-        drop $name 0 $slot($net)
-        drop $name 1 $slot($source)
-        lappend reach($net) [strip $name 0]
-        lappend reach($source) [strip $name 1]
-    }
-    foreach net {ped_a ped_b rep_gate} {
-        track $slot($net) $line($net) [tcl::mathfunc::max {*}$reach($net)]
-        up $line($net) $slot($net)
-    }
-    foreach net {ped_source_a ped_source_b rep_source} {
-        track $slot($net) [tcl::mathfunc::min {*}$reach($net)] $line($net)
-        up $line($net) $slot($net)
-    }
-    foreach name [list [lindex $names 0] [lindex $names 9]] {
-        drop $name 0 $y
+set outdrain {da outn db outp xa cross_a xb cross_b}
+set outprefix {da xdirect_a db xdirect_b xa xcross_a xb xcross_b sa xsum_diode_a sb xsum_diode_b}
+foreach net {outn cross_a vss cross_b outp} k {1.2 0.6 0 -0.6 -1.2} { set offset($net) $k }
+set wing [expr {$ox - 4.5 * 4.72}]
+set tip [expr {$ox + 4.5 * 4.72}]
+set outbank(outn) [expr {$wing - 0.6}]
+set outbank(cross_a) $wing
+set outbank(vss_west) [expr {$wing - 1.2}]
+set outbank(outp) [expr {$tip + 0.6}]
+set outbank(cross_b) $tip
+set outbank(vss_east) [expr {$tip + 1.2}]
+set outbank(sum_a) [expr {$wing - 1.8}]
+set outbank(sum_b) [expr {$tip + 1.8}]
+foreach kind {da db xa xb sa sb} { set count($kind) 0 }
+foreach y $outrows kinds $outplan {
+    set row [concat d $kinds d]
+    for {set c 0} {$c < 10} {incr c} {
+        set kind [lindex $row $c]
+        set x [expr {$ox + ($c - 4.5) * 4.72}]
+        if {$kind eq "d"} {
+            set name xout_dummy_[incr dummies]
+            device $name sg13_hv_nmos $x $y 3.5 3.5 1 0
+            strap $name 0 -1
+            strap $name 1 -1
+            drop $name 1 $y
+            continue
+        }
+        set name [dict get $outprefix $kind][incr count($kind)]
+        device $name sg13_hv_nmos $x $y 3.5 3.5 1 0
+        set side [expr {[string index $kind 1] eq "a" ? 1 : -1}]
+        via via2 $x [bar $name $side]
+        if {[string index $kind 0] eq "s"} {
+            strap $name 0 $side
+        } else {
+            drop $name 0 [expr {$y + $offset([dict get $outdrain $kind])}]
+        }
         drop $name 1 $y
-        set g [bar $name -1]
-        via {via2 via3} [centre $name] $g 0.4
-        riser [centre $name] $g $y
-        up [centre $name] $y
     }
-    track $y -0.5 $line(vss_far)
-    up $line(vss_left) $y
-    up $line(vss_far) $y
+    foreach net {outn cross_a vss cross_b outp} {
+        track [expr {$y + $offset($net)}] $outbank(outn) $outbank(outp)
+    }
+    track $y $outbank(vss_west) $outbank(vss_east)
+    foreach net {outn cross_a outp cross_b} { up $outbank($net) [expr {$y + $offset($net)}] }
+    up $outbank(vss_west) $y
+    up $outbank(vss_east) $y
+    track [expr {$y + 1.97}] $outbank(sum_a) $tip
+    track [expr {$y - 1.97}] $wing $outbank(sum_b)
+    up $outbank(sum_a) [expr {$y + 1.97}]
+    up $outbank(sum_b) [expr {$y - 1.97}]
 }
-riser $line(rep_gate) [expr {-34 + 12}] 137.6
-riser $line(ped_a) [expr {-34 + 10.8}] 51.55
-riser $line(ped_b) [expr {-34 + 9.6}] 46.55
-riser $line(vss_left) -34 64.6
-riser $line(vss_right) 26.4 45.0
-clamp xoff_sum_b sg13_hv_nmos 55.5 38.5 $right(sum_b) $line(vss_right) $line(enb)
-up $line(vss_right) 45.0
-
-# substrate ties around the pedestal rows
-ptie 11.2 18.0 85.0 18.36
-ptie 11.2 -16.18 85.0 -15.82
-ptie 11.2 -50.1 85.0 -49.74
-ptie 11.2 -50.1 11.56 18.36
-ptie 84.64 -50.1 85.0 18.36
-
-# degeneration resistors, one row of equal strips in the same order as the sinks
-set rx 100
-set ry 9
-resistor xres $rx $ry 1 115 16
-set resistors {ped_source_a ped_source_b ped_source_b ped_source_a ped_source_a ped_source_b rep_source rep_source
-               ped_source_b ped_source_a ped_source_a ped_source_b ped_source_b ped_source_a ped_source_a ped_source_b}
-set head [expr {$ry + 57.78}]
-set foot [expr {$ry - 57.78}]
-set slot(ped_source_a) [expr {$head + 1.2}]
-set slot(ped_source_b) [expr {$head + 2.0}]
-set slot(rep_source) [expr {$head + 2.8}]
-set k 0
-foreach net $resistors {
-    set rxk [expr {$rx + ($k - 7.5) * 1.48}]
-    via {via2 via3} $rxk $head 0.4
-    riser $rxk $head $slot($net)
-    up $rxk $slot($net)
-    via via2 $rxk $foot
-    incr k
+set outring [list [expr {$ox - 24.4}] 117.3 [expr {$ox + 24.4}] 128.7]
+ptap_ring {*}$outring
+foreach y $outrows {
+    foreach x [list [expr {$ox - 24.22}] [expr {$ox + 24.22}]] { via {via1 via2} $x $y 0.4 }
+    track $y [expr {$ox - 24.22}] [expr {$ox + 24.22}]
 }
-foreach net {ped_source_a ped_source_b rep_source} {
-    track $slot($net) $line($net) [expr {$rx + 7.5 * 1.48}]
-    up $line($net) $slot($net)
-    riser $line($net) [expr {-34 - 12}] $slot($net)
+
+# sum nets: the out mirror's gate tracks, the pedestal cascodes' drains and the loop array's west bank, joined
+# by two tracks of equal length
+set bus(sum_a) 115.6
+set bus(sum_b) 116.2
+set bus(start) $outbank(sum_a)
+set bus(end) $bank(west,sum_b)
+foreach side {a b} x [list [centre xped_cas_a] [centre xped_cas_b]] {
+    set net sum_$side
+    track $bus($net) $bus(start) $bus(end)
+    riser $x [expr {$pc + 1.2}] $bus($net)
+    up $x [expr {$pc + 1.2}]
+    up $x $bus($net)
+    riser $outbank($net) $bus($net) [expr {[lindex $outrows [expr {$side eq "a" ? 0 : 1}]] + ($side eq "a" ? 1.97 : -1.97)}]
+    up $outbank($net) $bus($net)
+    riser $bank(west,$net) [expr {$ly + 36.0}] $bus($net)
+    up $bank(west,$net) $bus($net)
 }
-track $foot $line(vss_far) [expr {$rx + 7.5 * 1.48}]
-up $line(vss_far) $foot
-riser $line(vss_far) $foot 2
-via {via1 via2} [expr {$rx - 12.62 + 0.32}] $foot 0.4
+riser $outbank(sum_a) [expr {[lindex $outrows 1] + 1.97}] [expr {[lindex $outrows 0] + 1.97}]
+riser $outbank(sum_b) [expr {[lindex $outrows 1] - 1.97}] [expr {[lindex $outrows 0] - 1.97}]
 
-# cascode bias resistor
-resistor xcas_res 118 20 0.5 88 1
+# cross-path pmos mirrors: two rows of 3 um fingers in one well, in the same kind of plan as the output mirrors
+set xc $px
+set crossrows {137.5 132.5}
+set crossplan {
+    {pa ca pb pa cb pb}
+    {pb cb pa pb ca pa}
+}
+set crossdrain {pa outp pb outn}
+set crossprefix {pa xcross_copy_a pb xcross_copy_b ca xcross_diode_a cb xcross_diode_b}
+foreach kind {pa pb ca cb} { set count($kind) 0 }
+set cwing [expr {$xc - 3.5 * 3.96}]
+set ctip [expr {$xc + 3.5 * 3.96}]
+foreach y $crossrows kinds $crossplan {
+    set row [concat d $kinds d]
+    for {set c 0} {$c < 8} {incr c} {
+        set kind [lindex $row $c]
+        set x [expr {$xc + ($c - 3.5) * 3.96}]
+        if {$kind eq "d"} {
+            set name xcross_dummy_[incr dummies]
+            device $name sg13_hv_pmos $x $y 3 1.5 1 0
+            strap $name 0 -1
+            strap $name 1 -1
+            drop $name 1 $y
+            continue
+        }
+        set name [dict get $crossprefix $kind][incr count($kind)]
+        device $name sg13_hv_pmos $x $y 3 1.5 1 0
+        set side [expr {[string index $kind 1] eq "a" ? 1 : -1}]
+        via via2 $x [bar $name $side]
+        if {[string index $kind 0] eq "c"} {
+            strap $name 0 $side
+        } else {
+            drop $name 0 [expr {$y + ([dict get $crossdrain $kind] eq "outp" ? 0.6 : -0.6)}]
+        }
+        drop $name 1 $y
+    }
+    track [expr {$y + 0.6}] $outbank(outn) $outbank(outp)
+    track [expr {$y - 0.6}] $outbank(outn) $outbank(outp)
+    track $y $cwing [expr {$ctip + 0.94}]
+    track [expr {$y + 1.72}] $outbank(cross_a) $outbank(cross_b)
+    track [expr {$y - 1.72}] $outbank(cross_a) $outbank(cross_b)
+    up $outbank(outp) [expr {$y + 0.6}]
+    up $outbank(outn) [expr {$y - 0.6}]
+    up $outbank(cross_a) [expr {$y + 1.72}]
+    up $outbank(cross_b) [expr {$y - 1.72}]
+    up $cwing $y
+    up $ctip $y
+}
+set well [list [expr {$cwing - 2.6}] 129.9 [expr {$ctip + 2.6}] 141.1]
+rect nwell {*}$well
+set crosstap 140.2
+ntie [expr {$cwing - 1.9}] [expr {$crosstap - 0.18}] [expr {$ctip + 1.9}] [expr {$crosstap + 0.18}]
+foreach x [list $cwing $ctip] {
+    via {via1 via2} $x $crosstap 0.4
+    up $x $crosstap
+    riser $x [lindex $crossrows 1] $crosstap
+}
+riser $outbank(outn) [expr {[lindex $outrows 1] + 1.2}] [expr {[lindex $crossrows 0] - 0.6}]
+riser $outbank(outp) [expr {[lindex $outrows 1] - 1.2}] [expr {[lindex $crossrows 0] + 0.6}]
+riser $outbank(cross_a) [expr {[lindex $outrows 1] + 0.6}] [expr {[lindex $crossrows 0] + 1.72}]
+riser $outbank(cross_b) [expr {[lindex $outrows 1] - 0.6}] [expr {[lindex $crossrows 0] - 1.72}]
+foreach x [list $outbank(vss_west) $outbank(vss_east)] {
+    riser $x 111.1 [lindex $outrows 0]
+    up $x 111.1
+}
 
-set cx 118
-via {via2 via3} $cx [expr {20 + 44.28}] 0.4
-riser $cx 27.6 [expr {20 + 44.28}]
-up $cx 27.6
-track 27.6 [strip xcas_diode 1] $cx
-via via2 $cx [expr {20 - 44.28}] 0.4
-via {via1 via2} [expr {$cx - 0.87}] [expr {20 - 44.28}] 0.4
-track [expr {20 - 44.28}] $line(vss_far) $cx
-up $line(vss_far) [expr {20 - 44.28}]
-riser $left(stack_gate) 67.6 76.8
+# enable clamps of the pedestal nets beside the cascodes, and of the cascode and replica gates
+set y 107.95
+clamp xoff_ped_a sg13_hv_nmos [expr {$px - 17.7}] $y $bank(left,ped_a) $bank(left,vss)
+clamp xoff_ped_b sg13_hv_nmos [expr {$px + 17.7}] $y $bank(right,ped_b) $bank(right,vss)
+set encb(low) [bar xoff_ped_a 1]
+line $encb(low) [expr {$px - 17.7}] [expr {$px + 17.7}]
+set column(cas_gate) 74.7
+set y 104.5
+clamp xoff_rep_gate sg13_hv_nmos 11.0 $y $bank(left,rep_gate) $bank(left,vss)
+clamp xoff_cas_gate sg13_hv_nmos 65.4 $y $column(cas_gate) $bank(right,vss)
+set enb [bar xoff_rep_gate 1]
+line $enb 11.0 65.4
+track $slot(cas_gate) [finger xped_cas_b 3] $column(cas_gate)
+up $column(cas_gate) $slot(cas_gate)
 
-# supply strap over the array
-track 159 $left(vdd) $right(vdd)
-up $left(vdd) 159
-up $right(vdd) 159
+# enable clamps of the sum nets, beside the output mirrors
+set y 123.2
+clamp xoff_sum_a sg13_hv_nmos 10.5 $y $outbank(sum_a) $bank(left,vss)
+clamp xoff_sum_b sg13_hv_nmos 65.9 $y $outbank(sum_b) $bank(right,vss)
+set encb(high) [bar xoff_sum_a 1]
+line $encb(high) 10.5 65.9
+riser [expr {$px - 17.7}] $encb(low) $encb(high)
+down [expr {$px - 17.7}] $encb(high)
+riser $bank(left,vss) $top [expr {$y + 0.45}]
+riser $bank(right,vss) $top [expr {$y + 0.45}]
+riser $bank(left,rep_gate) $top 138.15
 
-# substrate ring around the core, tied to vss where the pedestal rows' vss tracks end
-ptie -1.0 -51.5 120.36 -51.14
-ptie -1.0 160.0 120.36 160.36
-ptie -1.0 -51.5 -0.64 160.36
-ptie 120.0 -51.5 120.36 160.36
-foreach y {2 -34} { via {via1 via2} -0.82 $y 0.4 }
+# enable clamps of the cross-path diodes, below the bias sources
+set column(vdd_west) 1.3
+set column(vdd_east) $bank(west,vdd)
+set column(enc) 75.4
+set y 130.0
+clamp xoff_cross_a sg13_hv_pmos 11.4 $y $outbank(cross_a) $column(vdd_west)
+clamp xoff_cross_b sg13_hv_pmos 65.0 $y $outbank(cross_b) $column(vdd_east)
+set enc(low) [bar xoff_cross_a 1]
+line $enc(low) 11.4 $column(enc)
+
+# replica and cascode-gate bias sources with their enable clamps, mirrored on either side of the top band
+set y 139.5
+device xrep_source sg13_hv_pmos 3.4 $y 10 2 1
+device xrep_cascode sg13_hv_pmos 8.6 $y 10 1 1
+clamp xoff_rep sg13_hv_pmos 13.3 $y "" $column(vdd_west)
+device xcas_source sg13_hv_pmos 73.0 $y 10 2 1
+device xcas_cascode sg13_hv_pmos 67.8 $y 10 1 1
+clamp xoff_cas sg13_hv_pmos 63.1 $y "" $column(vdd_east)
+rect nwell 0.93 [expr {$y - 6.36}] 10.57 [expr {$y + 6.36}]
+rect nwell 65.83 [expr {$y - 6.36}] 75.47 [expr {$y + 6.36}]
+set slot(top) [expr {$y - 0.45}]
+set slot(vdd) [expr {$y + 0.45}]
+set slot(gate) [expr {$y - 1.35}]
+foreach source {xrep_source xcas_source} cascode {xrep_cascode xcas_cascode} clamp {xoff_rep xoff_cas} \
+        rail [list $column(vdd_west) $column(vdd_east)] out [list $bank(left,rep_gate) $column(cas_gate)] {
+    drop $source 0 $slot(top)
+    drop $cascode 1 $slot(top)
+    track $slot(top) [strip $source 0] [strip $clamp 0]
+    drop $source 1 $slot(vdd)
+    foreach side {-1 1} {
+        tie $source $side $slot(vdd)
+        tie $cascode $side $slot(vdd)
+    }
+    track $slot(vdd) $rail [strip $source 1]
+    drop $cascode 0 $slot(gate)
+    track $slot(gate) [strip $cascode 0] $out
+    up $out $slot(gate)
+    lift [centre $source] [bar $source 1]
+    lift [centre $cascode] [bar $cascode -1]
+}
+set en [bar xoff_rep 1]
+line $en 13.3 63.1
+set vbp [bar xrep_source 1]
+line $vbp 3.4 73.0
+set vcp [bar xrep_cascode -1]
+line $vcp 8.6 67.8
+riser $column(cas_gate) $slot(cas_gate) $slot(gate)
+
+# enable clamps of the loop nets, a row over the copy cascodes mirrored about the array; each drain jogs from
+# its bank in the channel below the row
+set y 124.1
+set jog(copy) 121.4
+set jog(sq) 120.8
+set jog(stack) 120.2
+set row {
+    xoff_copy_a -16.4 copy -1 west,copy_a
+    xoff_sqa -11.4 sq -1 west,sqa
+    xoff_stack -3.0 stack -1 stack_gate
+    xoff_mid 3.0 stack 1 stack_mid
+    xoff_sqb 11.4 sq 1 east,sqb
+    xoff_copy_b 16.4 copy 1 east,copy_b
+}
+foreach {name dx kind side net} $row {
+    set x [expr {$lx + $dx}]
+    set drain [expr {$x + 1.3 * $side}]
+    set from [expr {[info exists bank($net)] ? $bank($net) : $middle($net)}]
+    set rail [expr {$side < 0 ? $bank(west,vdd) : $bank(east,vdd)}]
+    clamp $name sg13_hv_pmos $x $y $drain $rail
+    riser $drain $jog($kind) [expr {$y - 0.45}]
+    track $jog($kind) $from $drain
+    up $from $jog($kind)
+    up $drain $jog($kind)
+}
+foreach net {west,copy_a east,copy_b} { riser $bank($net) [expr {$ly + 36.0}] $jog(copy) }
+foreach net {west,sqa east,sqb} { riser $bank($net) [expr {$ly + 36.0}] $jog(sq) }
+set enc(high) [expr {$y + 1.22}]
+line $enc(high) $column(enc) [expr {$lx + 16.4}]
+riser $column(enc) $enc(high) $enc(low)
+down $column(enc) $enc(high)
+down $column(enc) $enc(low)
+riser $middle(stack_mid) [expr {[lindex $rows 1] - 1.2}] $jog(stack)
+
+# iy sink on the array's axis above the clamp row
+set sy 131.8
+device xstack_sink sg13_hv_nmos $lx $sy 5 2 2
+set slot(drain) [expr {$sy + 1.2}]
+set slot(vss) [expr {$sy - 1.2}]
+foreach k {0 2} { drop xstack_sink $k $slot(drain) }
+drop xstack_sink 1 $slot(vss)
+tie xstack_sink -1 $slot(vss)
+tie xstack_sink 1 $slot(vss)
+track $slot(drain) [strip xstack_sink 0] [strip xstack_sink 2]
+track $slot(vss) [ring xstack_sink -1] [ring xstack_sink 1]
+up $middle(stack_gate) $slot(drain)
+riser $middle(stack_gate) [bar xcopy_cas_a 1] $slot(drain)
+set vbn [bar xstack_sink -1]
+rect metal2 [finger xstack_sink 0] [expr {$vbn - 0.145}] [finger xstack_sink 1] [expr {$vbn + 0.145}]
+lift [finger xstack_sink 0] $vbn
+line $vbn [finger xstack_sink 0] [finger xstack_sink 1]
+
+# cascode-gate resistor under the degeneration strips
+set cx 54.0
+set cy0 -1.6
+resistor xcas_res $cx $cy0 0.5 88 1
+set column(cas_res) 9.0
+track $slot(cas_res) $column(cas_res) [strip xcas_diode 1]
+up $column(cas_res) $slot(cas_res)
+riser $column(cas_res) $cy0 $slot(cas_res)
+via via2 [head xcas_res -1] $cy0 0.4
+track $cy0 $column(cas_res) [head xcas_res -1]
+up $column(cas_res) $cy0
+via via2 [head xcas_res 1] $cy0 0.4
+track $cy0 [head xcas_res 1] $fx
+rect metal2 [expr {$fx - 0.15}] [expr {$cy0 - 0.15}] [expr {$fx + 0.15}] [lane xres 18]
+via via2 $fx $cy0
+
+# supplies: vdd on metal5 along the top, vss on metal5 under the resistors and over the loop clamps
+set vdd 147.0
+line $vdd $column(vdd_west) $bank(east,vdd)
+foreach x [list $column(vdd_west) $bank(west,vdd) $bank(east,vdd) $cwing $ctip] {
+    down $x $vdd
+}
+riser $column(vdd_west) [expr {[lindex $::geometry(xoff_cross_a) 1] + 0.45}] $vdd
+foreach x [list $bank(west,vdd) $bank(east,vdd)] { riser $x [expr {$ly + 36.0}] $vdd }
+foreach x [list $cwing $ctip] { riser $x $crosstap $vdd }
+
+set vss(bottom) 0.5
+line $vss(bottom) $bank(left,vss) $fx
+riser $bank(left,vss) $vss(bottom) [lane xres 18]
+down $bank(left,vss) $vss(bottom)
+lift $fx $vss(bottom)
+set vss(top) 127.4
+set column(vss_sink) [expr {$lx + 3.6}]
+line $vss(top) $bank(right,vss) $column(vss_sink)
+riser $bank(right,vss) 123.65 $vss(top)
+down $bank(right,vss) $vss(top)
+riser $column(vss_sink) $vss(top) $slot(vss)
+down $column(vss_sink) $vss(top)
+up $column(vss_sink) $slot(vss)
+track $slot(vss) [ring xstack_sink 1] $column(vss_sink)
 
 # ports
-name vdd metal3 32.6 159
-name vss metal3 -0.2 2
-name en metal4 $line(en) 90
-name enb metal4 $line(enb) 52
-name vbn metal3 3.0 [bar xstack_sink -1]
-name vbp metal4 $line(vbp) 130
-name vcp metal4 $line(vcp) 115
-name sqa metal4 $left(sqa) 120
-name sqb metal4 $right(sqb) 120
-name outp metal4 $line(outp) 55
-name outn metal4 $line(outn) 55
+name vdd metal5 $px $vdd
+name vss metal4 $bank(left,vss) 50
+name en metal5 $px $en
+name enb metal5 $px $enb
+name enc metal5 $px $enc(low)
+name encb metal5 $px $encb(low)
+name vbn metal5 [finger xstack_sink 0] $vbn
+name vbp metal5 $px $vbp
+name vcp metal5 $px $vcp
+name sqa metal4 $bank(west,sqa) 60
+name sqb metal4 $bank(east,sqb) 60
+name outp metal4 $outbank(outp) 127
+name outn metal4 $outbank(outn) 127
 
 # inner nets that benches probe or that a reader looks for
-name sum_a metal4 $left(sum_a) 40
-name sum_b metal4 $right(sum_b) 38
-name cross_a metal4 $line(cross_a) 56
-name cross_b metal4 $line(cross_b) 56
-name stack_gate metal4 $left(stack_gate) 72
-name stack_mid metal4 $right(stack_mid) 120
-name copy_a metal4 $left(copy_a) 120
-name copy_b metal4 $right(copy_b) 120
-name rep_top metal4 $line(rep_top) 120
-name cas_top metal4 $line(cas_top) 100
-name rep_gate metal4 $line(rep_gate) 80
-name cas_gate metal4 $line(cas_gate) 80
-name ped_a metal4 $line(ped_a) 40
-name ped_b metal4 $line(ped_b) 40
-name ped_source_a metal4 $line(ped_source_a) 40
-name ped_source_b metal4 $line(ped_source_b) 40
-name rep_source metal4 $line(rep_source) 40
-name cas_res metal3 60 27.6
+name sum_a metal4 $outbank(sum_a) 125
+name sum_b metal4 $outbank(sum_b) 120
+name cross_a metal4 $outbank(cross_a) 135
+name cross_b metal4 $outbank(cross_b) 135
+name stack_gate metal4 $middle(stack_gate) 60
+name stack_mid metal4 $middle(stack_mid) 65
+name copy_a metal4 $bank(west,copy_a) 60
+name copy_b metal4 $bank(east,copy_b) 60
+name rep_top metal3 6.0 $slot(top)
+name cas_top metal3 70.0 $slot(top)
+name rep_gate metal4 $bank(left,rep_gate) 120
+name cas_gate metal4 $column(cas_gate) 120
+name ped_a metal4 $bank(left,ped_a) 50
+name ped_b metal4 $bank(right,ped_b) 50
+name ped_source_a metal4 $bank(left,ped_source_a) 50
+name ped_source_b metal4 $bank(left,ped_source_b) 50
+name rep_source metal4 $bank(left,rep_source) 50
+name cas_res metal4 $column(cas_res) 50
 
 select top cell
 gds write build/gds/seigm_core.gds
