@@ -225,6 +225,7 @@ foreach y $pedrows kinds $pedplan {
             strap $name 0 -1
             strap $name 1 -1
             drop $name 1 [expr {$y + $offset(vss)}]
+            track $y [strip $name 1] [expr {$x < $px ? $bank(left,vss) : $bank(right,vss)}]
             continue
         }
         set name [dict get $prefix $kind][incr count($kind)]
@@ -251,16 +252,13 @@ foreach net $order {
     riser $bank(right,$net) $bottom $top
 }
 
-# substrate ring of the pedestal rows, with a strip across the middle; strapped to the vss tracks of the rows
+# substrate ring of the pedestal rows, with a strip across the middle; its west side is strapped to the vss
+# track of every row, which is its only path to vss
 set pedring [list [expr {$px - 37.2}] [expr {$py - 35.3}] [expr {$px + 37.2}] [expr {$py + 35.3}]]
 ptap_ring {*}$pedring
 ptie [expr {$px - 37.2}] [expr {$py - 0.18}] [expr {$px + 37.2}] [expr {$py + 0.18}]
-foreach y $pedrows {
-    track $y [expr {$px - 37.02}] $bank(left,vss)
-    track $y $bank(right,vss) [expr {$px + 37.02}]
-    via {via1 via2} [expr {$px - 37.02}] $y 0.4
-    via {via1 via2} [expr {$px + 37.02}] $y 0.4
-}
+foreach y $pedrows { track $y [expr {$px - 37.02}] $bank(left,vss) }
+foreach y $pedrows { via {via1 via2} [expr {$px - 37.02}] $y 0.4 }
 
 # degeneration resistors: one row of 19 strips, a dummy at each end and in the middle, with the a, b and
 # replica strips placed so that the three groups share one centroid (sums of positions 56, 56 and 16)
@@ -305,9 +303,10 @@ foreach y $rows names $plan {
     }
 }
 
-# banks of risers beside the array, mirrored with a and b exchanged, and the shared nets in the middle
-set order {vdd copy_a copy_b sum_a sum_b sqa sqb}
-set mirror {vdd copy_b copy_a sum_b sum_a sqb sqa}
+# banks of risers beside the array, mirrored with a and b exchanged, with vdd between the a and b risers so
+# that no a net runs beside a b net; the shared nets rise in the middle
+set order {sum_a copy_a sqa vdd sqb copy_b sum_b}
+set mirror {sum_b copy_b sqb vdd sqa copy_a sum_a}
 foreach net $order k {-19.8 -19.2 -18.6 -18.0 -17.4 -16.8 -16.2} { set bank(west,$net) [expr {$lx + $k}] }
 foreach net $mirror k {19.8 19.2 18.6 18.0 17.4 16.8 16.2} { set bank(east,$net) [expr {$lx + $k}] }
 set middle(stack_gate) [expr {$lx - 0.45}]
@@ -392,10 +391,10 @@ foreach r {1 2} near {a b} far {b a} {
 }
 
 # tracks over the array that join the two banks, in an order that gives each a net the neighbours of its b net
-set joins {copy_a sqa sum_a sum_b sqb copy_b}
+set joins {sum_a copy_a sqa vdd sqb copy_b sum_b}
 set j 0
 foreach net $joins {
-    set join($net) [expr {$ly + 36.0 - 0.6 * $j}]
+    set join($net) [expr {$ly + 33.0 + 0.7 * $j}]
     track $join($net) $bank(west,$net) $bank(east,$net)
     up $bank(west,$net) $join($net)
     up $bank(east,$net) $join($net)
@@ -403,8 +402,8 @@ foreach net $joins {
 }
 set low [expr {[lindex $rows 3] - 1.2}]
 foreach net $order {
-    riser $bank(west,$net) $low [expr {$ly + 36.0}]
-    riser $bank(east,$net) $low [expr {$ly + 36.0}]
+    riser $bank(west,$net) $low $join($net)
+    riser $bank(east,$net) $low $join($net)
 }
 
 # copy cascodes, mirrored over the array
@@ -470,7 +469,7 @@ track $slot(cas_gate) [finger xped_cas_a 0] [finger xped_cas_b 3]
 
 # output mirrors: two rows of 3.5 um fingers in a plan that maps onto itself under a half turn, so that each
 # sum diode, its direct copy and its cross copy share one centroid, a with b; mirror-symmetric with a and b
-# exchanged, with a dummy at each end of every row
+# exchanged, with a dummy at each end of every row; each track ends at the last finger that it serves
 set ox $px
 set outrows {125.5 120.5}
 set outplan {
@@ -482,17 +481,18 @@ set outprefix {da xdirect_a db xdirect_b xa xcross_a xb xcross_b sa xsum_diode_a
 foreach net {outn cross_a vss cross_b outp} k {1.2 0.6 0 -0.6 -1.2} { set offset($net) $k }
 set wing [expr {$ox - 4.5 * 4.72}]
 set tip [expr {$ox + 4.5 * 4.72}]
+set outbank(vss_west) [expr {$wing - 1.2}]
 set outbank(outn) [expr {$wing - 0.6}]
 set outbank(cross_a) $wing
-set outbank(vss_west) [expr {$wing - 1.2}]
-set outbank(outp) [expr {$tip + 0.6}]
 set outbank(cross_b) $tip
+set outbank(outp) [expr {$tip + 0.6}]
 set outbank(vss_east) [expr {$tip + 1.2}]
-set outbank(sum_a) [expr {$wing - 1.8}]
 set outbank(sum_b) [expr {$tip + 1.8}]
+set outbank(sum_a) [expr {$tip + 2.4}]
 foreach kind {da db xa xb sa sb} { set count($kind) 0 }
 foreach y $outrows kinds $outplan {
     set row [concat d $kinds d]
+    foreach net {outn outp cross_a cross_b sum_a sum_b} { set reach($net) {} }
     for {set c 0} {$c < 10} {incr c} {
         set kind [lindex $row $c]
         set x [expr {$ox + ($c - 4.5) * 4.72}]
@@ -508,22 +508,28 @@ foreach y $outrows kinds $outplan {
         device $name sg13_hv_nmos $x $y 3.5 3.5 1 0
         set side [expr {[string index $kind 1] eq "a" ? 1 : -1}]
         via via2 $x [bar $name $side]
+        lappend reach(sum_[string index $kind 1]) $x
         if {[string index $kind 0] eq "s"} {
             strap $name 0 $side
         } else {
-            drop $name 0 [expr {$y + $offset([dict get $outdrain $kind])}]
+            set net [dict get $outdrain $kind]
+            drop $name 0 [expr {$y + $offset($net)}]
+            lappend reach($net) [strip $name 0]
         }
         drop $name 1 $y
     }
-    foreach net {outn cross_a vss cross_b outp} {
-        track [expr {$y + $offset($net)}] $outbank(outn) $outbank(outp)
+    foreach net {outn cross_a} {
+        track [expr {$y + $offset($net)}] $outbank($net) [tcl::mathfunc::max {*}$reach($net)]
     }
-    track $y $outbank(vss_west) $outbank(vss_east)
+    foreach net {outp cross_b} {
+        track [expr {$y + $offset($net)}] [tcl::mathfunc::min {*}$reach($net)] $outbank($net)
+    }
     foreach net {outn cross_a outp cross_b} { up $outbank($net) [expr {$y + $offset($net)}] }
+    track $y $outbank(vss_west) $outbank(vss_east)
     up $outbank(vss_west) $y
     up $outbank(vss_east) $y
-    track [expr {$y + 1.97}] $outbank(sum_a) $tip
-    track [expr {$y - 1.97}] $wing $outbank(sum_b)
+    track [expr {$y + 1.97}] [tcl::mathfunc::min {*}$reach(sum_a)] $outbank(sum_a)
+    track [expr {$y - 1.97}] [tcl::mathfunc::min {*}$reach(sum_b)] $outbank(sum_b)
     up $outbank(sum_a) [expr {$y + 1.97}]
     up $outbank(sum_b) [expr {$y - 1.97}]
 }
@@ -533,26 +539,29 @@ foreach y $outrows {
     foreach x [list [expr {$ox - 24.22}] [expr {$ox + 24.22}]] { via {via1 via2} $x $y 0.4 }
     track $y [expr {$ox - 24.22}] [expr {$ox + 24.22}]
 }
+foreach x [list $outbank(vss_west) $outbank(vss_east)] {
+    riser $x $slot(vss) [lindex $outrows 0]
+    up $x $slot(vss)
+}
 
-# sum nets: the out mirror's gate tracks, the pedestal cascodes' drains and the loop array's west bank, joined
-# by two tracks of equal length
-set bus(sum_a) 115.6
-set bus(sum_b) 116.2
-set bus(start) $outbank(sum_a)
-set bus(end) $bank(west,sum_b)
-foreach side {a b} x [list [centre xped_cas_a] [centre xped_cas_b]] {
-    set net sum_$side
-    track $bus($net) $bus(start) $bus(end)
-    riser $x [expr {$pc + 1.2}] $bus($net)
+# sum nets: each pedestal cascode rises straight into its side's gate track, and the loop array's west bank
+# reaches the mirrors' east risers by two short tracks kept 1.4 um apart
+foreach side {a b} x [list [expr {$px - 6.9}] [expr {$px + 6.9}]] y [list [expr {[lindex $outrows 1] + 1.97}] \
+        [expr {[lindex $outrows 1] - 1.97}]] {
+    riser $x [expr {$pc + 1.2}] $y
     up $x [expr {$pc + 1.2}]
-    up $x $bus($net)
-    riser $outbank($net) $bus($net) [expr {[lindex $outrows [expr {$side eq "a" ? 0 : 1}]] + ($side eq "a" ? 1.97 : -1.97)}]
+    up $x $y
+    set sumriser($side) $x
+}
+set bus(sum_a) 113.0
+set bus(sum_b) 114.4
+foreach net {sum_a sum_b} {
+    track $bus($net) $outbank($net) $bank(west,$net)
+    riser $outbank($net) $bus($net) [expr {[lindex $outrows 0] + ($net eq "sum_a" ? 1.97 : -1.97)}]
     up $outbank($net) $bus($net)
-    riser $bank(west,$net) [expr {$ly + 36.0}] $bus($net)
+    riser $bank(west,$net) $join($net) $bus($net)
     up $bank(west,$net) $bus($net)
 }
-riser $outbank(sum_a) [expr {[lindex $outrows 1] + 1.97}] [expr {[lindex $outrows 0] + 1.97}]
-riser $outbank(sum_b) [expr {[lindex $outrows 1] - 1.97}] [expr {[lindex $outrows 0] - 1.97}]
 
 # cross-path pmos mirrors: two rows of 3 um fingers in one well, in the same kind of plan as the output mirrors
 set xc $px
@@ -568,6 +577,7 @@ set cwing [expr {$xc - 3.5 * 3.96}]
 set ctip [expr {$xc + 3.5 * 3.96}]
 foreach y $crossrows kinds $crossplan {
     set row [concat d $kinds d]
+    foreach net {outn outp cross_a cross_b} { set reach($net) {} }
     for {set c 0} {$c < 8} {incr c} {
         set kind [lindex $row $c]
         set x [expr {$xc + ($c - 3.5) * 3.96}]
@@ -583,18 +593,21 @@ foreach y $crossrows kinds $crossplan {
         device $name sg13_hv_pmos $x $y 3 1.5 1 0
         set side [expr {[string index $kind 1] eq "a" ? 1 : -1}]
         via via2 $x [bar $name $side]
+        lappend reach(cross_[string index $kind 1]) $x
         if {[string index $kind 0] eq "c"} {
             strap $name 0 $side
         } else {
-            drop $name 0 [expr {$y + ([dict get $crossdrain $kind] eq "outp" ? 0.6 : -0.6)}]
+            set net [dict get $crossdrain $kind]
+            drop $name 0 [expr {$y + ($net eq "outp" ? 0.6 : -0.6)}]
+            lappend reach($net) [strip $name 0]
         }
         drop $name 1 $y
     }
-    track [expr {$y + 0.6}] $outbank(outn) $outbank(outp)
-    track [expr {$y - 0.6}] $outbank(outn) $outbank(outp)
+    track [expr {$y + 0.6}] [tcl::mathfunc::min {*}$reach(outp)] $outbank(outp)
+    track [expr {$y - 0.6}] $outbank(outn) [tcl::mathfunc::max {*}$reach(outn)]
     track $y $cwing [expr {$ctip + 0.94}]
-    track [expr {$y + 1.72}] $outbank(cross_a) $outbank(cross_b)
-    track [expr {$y - 1.72}] $outbank(cross_a) $outbank(cross_b)
+    track [expr {$y + 1.72}] $outbank(cross_a) [tcl::mathfunc::max {*}$reach(cross_a)]
+    track [expr {$y - 1.72}] [tcl::mathfunc::min {*}$reach(cross_b)] $outbank(cross_b)
     up $outbank(outp) [expr {$y + 0.6}]
     up $outbank(outn) [expr {$y - 0.6}]
     up $outbank(cross_a) [expr {$y + 1.72}]
@@ -615,17 +628,19 @@ riser $outbank(outn) [expr {[lindex $outrows 1] + 1.2}] [expr {[lindex $crossrow
 riser $outbank(outp) [expr {[lindex $outrows 1] - 1.2}] [expr {[lindex $crossrows 0] + 0.6}]
 riser $outbank(cross_a) [expr {[lindex $outrows 1] + 0.6}] [expr {[lindex $crossrows 0] + 1.72}]
 riser $outbank(cross_b) [expr {[lindex $outrows 1] - 0.6}] [expr {[lindex $crossrows 0] - 1.72}]
-foreach x [list $outbank(vss_west) $outbank(vss_east)] {
-    riser $x 111.1 [lindex $outrows 0]
-    up $x 111.1
-}
 
-# enable clamps of the pedestal nets beside the cascodes, and of the cascode and replica gates
+# enable clamps of the pedestal and sum nets beside the cascodes, and of the cascode and replica gates
 set y 107.95
 clamp xoff_ped_a sg13_hv_nmos [expr {$px - 17.7}] $y $bank(left,ped_a) $bank(left,vss)
 clamp xoff_ped_b sg13_hv_nmos [expr {$px + 17.7}] $y $bank(right,ped_b) $bank(right,vss)
+set y 113.2
+clamp xoff_sum_a sg13_hv_nmos [expr {$px - 17.7}] $y $sumriser(a) $bank(left,vss)
+clamp xoff_sum_b sg13_hv_nmos [expr {$px + 17.7}] $y $sumriser(b) $bank(right,vss)
 set encb(low) [bar xoff_ped_a 1]
+set encb(high) [bar xoff_sum_a 1]
 line $encb(low) [expr {$px - 17.7}] [expr {$px + 17.7}]
+line $encb(high) [expr {$px - 17.7}] [expr {$px + 17.7}]
+riser [expr {$px - 17.7}] $encb(low) $encb(high)
 set column(cas_gate) 74.7
 set y 104.5
 clamp xoff_rep_gate sg13_hv_nmos 11.0 $y $bank(left,rep_gate) $bank(left,vss)
@@ -634,18 +649,16 @@ set enb [bar xoff_rep_gate 1]
 line $enb 11.0 65.4
 track $slot(cas_gate) [finger xped_cas_b 3] $column(cas_gate)
 up $column(cas_gate) $slot(cas_gate)
-
-# enable clamps of the sum nets, beside the output mirrors
-set y 123.2
-clamp xoff_sum_a sg13_hv_nmos 10.5 $y $outbank(sum_a) $bank(left,vss)
-clamp xoff_sum_b sg13_hv_nmos 65.9 $y $outbank(sum_b) $bank(right,vss)
-set encb(high) [bar xoff_sum_a 1]
-line $encb(high) 10.5 65.9
-riser [expr {$px - 17.7}] $encb(low) $encb(high)
-down [expr {$px - 17.7}] $encb(high)
-riser $bank(left,vss) $top [expr {$y + 0.45}]
-riser $bank(right,vss) $top [expr {$y + 0.45}]
+riser $bank(left,vss) $top [expr {[lindex $::geometry(xoff_sum_a) 1] + 0.45}]
+riser $bank(right,vss) $top 127.4
 riser $bank(left,rep_gate) $top 138.15
+
+# the bias and enable lines run along the top, clear of the signal tracks
+set lines(vbp) 144.72
+set lines(vcp) 145.72
+set lines(en) 146.32
+set lines(enc) 146.92
+set vdd 147.52
 
 # enable clamps of the cross-path diodes, below the bias sources
 set column(vdd_west) 1.3
@@ -654,19 +667,23 @@ set column(enc) 75.4
 set y 130.0
 clamp xoff_cross_a sg13_hv_pmos 11.4 $y $outbank(cross_a) $column(vdd_west)
 clamp xoff_cross_b sg13_hv_pmos 65.0 $y $outbank(cross_b) $column(vdd_east)
-set enc(low) [bar xoff_cross_a 1]
-line $enc(low) 11.4 $column(enc)
+foreach x {11.4 65.0} {
+    riser $x [bar xoff_cross_a 1] $lines(enc)
+    down $x $lines(enc)
+}
+line $lines(enc) 11.4 $column(enc)
 
-# replica and cascode-gate bias sources with their enable clamps, mirrored on either side of the top band
+# replica and cascode-gate bias sources with their enable clamps, mirrored on either side of the top band;
+# the cascodes sit 1 um higher so that their gate bars meet their own line
 set y 139.5
 device xrep_source sg13_hv_pmos 3.4 $y 10 2 1
-device xrep_cascode sg13_hv_pmos 8.6 $y 10 1 1
+device xrep_cascode sg13_hv_pmos 8.6 [expr {$y + 1}] 10 1 1
 clamp xoff_rep sg13_hv_pmos 13.3 $y "" $column(vdd_west)
 device xcas_source sg13_hv_pmos 73.0 $y 10 2 1
-device xcas_cascode sg13_hv_pmos 67.8 $y 10 1 1
+device xcas_cascode sg13_hv_pmos 67.8 [expr {$y + 1}] 10 1 1
 clamp xoff_cas sg13_hv_pmos 63.1 $y "" $column(vdd_east)
-rect nwell 0.93 [expr {$y - 6.36}] 10.57 [expr {$y + 6.36}]
-rect nwell 65.83 [expr {$y - 6.36}] 75.47 [expr {$y + 6.36}]
+rect nwell 0.93 [expr {$y - 6.36}] 10.57 [expr {$y + 7.36}]
+rect nwell 65.83 [expr {$y - 6.36}] 75.47 [expr {$y + 7.36}]
 set slot(top) [expr {$y - 0.45}]
 set slot(vdd) [expr {$y + 0.45}]
 set slot(gate) [expr {$y - 1.35}]
@@ -685,14 +702,14 @@ foreach source {xrep_source xcas_source} cascode {xrep_cascode xcas_cascode} cla
     track $slot(gate) [strip $cascode 0] $out
     up $out $slot(gate)
     lift [centre $source] [bar $source 1]
-    lift [centre $cascode] [bar $cascode -1]
+    lift [centre $cascode] [bar $cascode 1]
+    set x [centre $clamp]
+    riser $x [bar $clamp 1] $lines(en)
+    down $x $lines(en)
 }
-set en [bar xoff_rep 1]
-line $en 13.3 63.1
-set vbp [bar xrep_source 1]
-line $vbp 3.4 73.0
-set vcp [bar xrep_cascode -1]
-line $vcp 8.6 67.8
+line $lines(en) 13.3 63.1
+line $lines(vbp) 3.4 73.0
+line $lines(vcp) 8.6 67.8
 riser $column(cas_gate) $slot(cas_gate) $slot(gate)
 
 # enable clamps of the loop nets, a row over the copy cascodes mirrored about the array; each drain jogs from
@@ -702,12 +719,12 @@ set jog(copy) 121.4
 set jog(sq) 120.8
 set jog(stack) 120.2
 set row {
-    xoff_copy_a -16.4 copy -1 west,copy_a
-    xoff_sqa -11.4 sq -1 west,sqa
+    xoff_copy_a -14.5 copy -1 west,copy_a
+    xoff_sqa -9.5 sq -1 west,sqa
     xoff_stack -3.0 stack -1 stack_gate
     xoff_mid 3.0 stack 1 stack_mid
-    xoff_sqb 11.4 sq 1 east,sqb
-    xoff_copy_b 16.4 copy 1 east,copy_b
+    xoff_sqb 9.5 sq 1 east,sqb
+    xoff_copy_b 14.5 copy 1 east,copy_b
 }
 foreach {name dx kind side net} $row {
     set x [expr {$lx + $dx}]
@@ -720,13 +737,13 @@ foreach {name dx kind side net} $row {
     up $from $jog($kind)
     up $drain $jog($kind)
 }
-foreach net {west,copy_a east,copy_b} { riser $bank($net) [expr {$ly + 36.0}] $jog(copy) }
-foreach net {west,sqa east,sqb} { riser $bank($net) [expr {$ly + 36.0}] $jog(sq) }
-set enc(high) [expr {$y + 1.22}]
-line $enc(high) $column(enc) [expr {$lx + 16.4}]
-riser $column(enc) $enc(high) $enc(low)
-down $column(enc) $enc(high)
-down $column(enc) $enc(low)
+foreach net {west,copy_a east,copy_b} { riser $bank($net) $join([lindex [split $net ,] 1]) $jog(copy) }
+foreach net {west,sqa east,sqb} { riser $bank($net) $join([lindex [split $net ,] 1]) $jog(sq) }
+set enc(row) [expr {$y + 1.22}]
+line $enc(row) $column(enc) [expr {$lx + 14.5}]
+riser $column(enc) $enc(row) $lines(enc)
+down $column(enc) $enc(row)
+down $column(enc) $lines(enc)
 riser $middle(stack_mid) [expr {[lindex $rows 1] - 1.2}] $jog(stack)
 
 # iy sink on the array's axis above the clamp row
@@ -764,13 +781,12 @@ rect metal2 [expr {$fx - 0.15}] [expr {$cy0 - 0.15}] [expr {$fx + 0.15}] [lane x
 via via2 $fx $cy0
 
 # supplies: vdd on metal5 along the top, vss on metal5 under the resistors and over the loop clamps
-set vdd 147.0
 line $vdd $column(vdd_west) $bank(east,vdd)
 foreach x [list $column(vdd_west) $bank(west,vdd) $bank(east,vdd) $cwing $ctip] {
     down $x $vdd
 }
 riser $column(vdd_west) [expr {[lindex $::geometry(xoff_cross_a) 1] + 0.45}] $vdd
-foreach x [list $bank(west,vdd) $bank(east,vdd)] { riser $x [expr {$ly + 36.0}] $vdd }
+foreach x [list $bank(west,vdd) $bank(east,vdd)] { riser $x $join(vdd) $vdd }
 foreach x [list $cwing $ctip] { riser $x $crosstap $vdd }
 
 set vss(bottom) 0.5
@@ -781,7 +797,6 @@ lift $fx $vss(bottom)
 set vss(top) 127.4
 set column(vss_sink) [expr {$lx + 3.6}]
 line $vss(top) $bank(right,vss) $column(vss_sink)
-riser $bank(right,vss) 123.65 $vss(top)
 down $bank(right,vss) $vss(top)
 riser $column(vss_sink) $vss(top) $slot(vss)
 down $column(vss_sink) $vss(top)
@@ -791,13 +806,13 @@ track $slot(vss) [ring xstack_sink 1] $column(vss_sink)
 # ports
 name vdd metal5 $px $vdd
 name vss metal4 $bank(left,vss) 50
-name en metal5 $px $en
+name en metal5 $px $lines(en)
 name enb metal5 $px $enb
-name enc metal5 $px $enc(low)
+name enc metal5 $px $lines(enc)
 name encb metal5 $px $encb(low)
 name vbn metal5 [finger xstack_sink 0] $vbn
-name vbp metal5 $px $vbp
-name vcp metal5 $px $vcp
+name vbp metal5 $px $lines(vbp)
+name vcp metal5 $px $lines(vcp)
 name sqa metal4 $bank(west,sqa) 60
 name sqb metal4 $bank(east,sqb) 60
 name outp metal4 $outbank(outp) 127
@@ -805,7 +820,7 @@ name outn metal4 $outbank(outn) 127
 
 # inner nets that benches probe or that a reader looks for
 name sum_a metal4 $outbank(sum_a) 125
-name sum_b metal4 $outbank(sum_b) 120
+name sum_b metal4 $outbank(sum_b) 118
 name cross_a metal4 $outbank(cross_a) 135
 name cross_b metal4 $outbank(cross_b) 135
 name stack_gate metal4 $middle(stack_gate) 60
