@@ -286,7 +286,7 @@ rect metal2 [expr {$fx - 0.15}] [lane xres 18] [expr {$fx + 0.15}] [lane xres 0]
 # no dummy units: every unit sits alone in its own well and guard ring, so each gate sees the same ring and
 # well edge within 3 um, and every a and b device of the loops lies on the outer ring of the array, so an edge
 # effect is common to both squarers
-set lx 96.0
+set lx 97.0
 set ly 66.5
 set unit {12.2 3 1}
 set columns [list [expr {$lx - 12.6}] [expr {$lx - 4.2}] [expr {$lx + 4.2}] [expr {$lx + 12.6}]]
@@ -307,8 +307,8 @@ foreach y $rows names $plan {
 # that no a net runs beside a b net; the shared nets rise in the middle
 set order {sum_a copy_a sqa vdd sqb copy_b sum_b}
 set mirror {sum_b copy_b sqb vdd sqa copy_a sum_a}
-foreach net $order k {-19.8 -19.2 -18.6 -18.0 -17.4 -16.8 -16.2} { set bank(west,$net) [expr {$lx + $k}] }
-foreach net $mirror k {19.8 19.2 18.6 18.0 17.4 16.8 16.2} { set bank(east,$net) [expr {$lx + $k}] }
+foreach net $order k {-21.0 -20.2 -19.4 -18.6 -17.8 -17.0 -16.2} { set bank(west,$net) [expr {$lx + $k}] }
+foreach net $mirror k {21.0 20.2 19.4 18.6 17.8 17.0 16.2} { set bank(east,$net) [expr {$lx + $k}] }
 set middle(stack_gate) [expr {$lx - 0.45}]
 set middle(stack_mid) [expr {$lx + 0.45}]
 
@@ -318,7 +318,7 @@ foreach r {0 3} near {a b} far {b a} {
     set slot(vdd) [expr {$y + 2.4}]
     set slot(sq) [expr {$y + 1.2}]
     set slot(sum) [expr {$y}]
-    set slot(stack_gate) [expr {$y - 1.2}]
+    set slot(stack_gate) [expr {$y - 2.4}]
     lassign [lindex $plan $r] west_diode west_stack east_stack east_diode
     foreach d [list $west_diode $east_diode] s [list $west_stack $east_stack] {
         drop $d 0 $slot(sq)
@@ -390,14 +390,15 @@ foreach r {1 2} near {a b} far {b a} {
     up $middle(stack_gate) $slot(stack_gate)
 }
 
-# tracks over the array that join the two banks, in an order that gives each a net the neighbours of its b net
+# metal5 lines over the array that join the two banks, in an order that gives each a net the neighbours of
+# its b net
 set joins {sum_a copy_a sqa vdd sqb copy_b sum_b}
 set j 0
 foreach net $joins {
-    set join($net) [expr {$ly + 33.0 + 0.7 * $j}]
-    track $join($net) $bank(west,$net) $bank(east,$net)
-    up $bank(west,$net) $join($net)
-    up $bank(east,$net) $join($net)
+    set join($net) [expr {$ly + 33.0 + 0.8 * $j}]
+    line $join($net) $bank(west,$net) $bank(east,$net)
+    down $bank(west,$net) $join($net)
+    down $bank(east,$net) $join($net)
     incr j
 }
 set low [expr {[lindex $rows 3] - 1.2}]
@@ -406,7 +407,8 @@ foreach net $order {
     riser $bank(east,$net) $low $join($net)
 }
 
-# copy cascodes, mirrored over the array
+# copy cascodes, mirrored over the array; their drains take the inner strips, so that the sum nets stay clear
+# of the guard ring and carry the smaller junction
 set cy [expr {$ly + 45.9}]
 device xcopy_cas_a sg13_hv_pmos [expr {$lx - 9.0}] $cy 12.2 3 4
 device xcopy_cas_b sg13_hv_pmos [expr {$lx + 9.0}] $cy 12.2 3 4
@@ -415,11 +417,11 @@ set slot(copy) [expr {$cy - 2.4}]
 set slot(stack_gate) [bar xcopy_cas_a 1]
 foreach side {a b} edge {west east} outer {-1 1} {
     set name xcopy_cas_$side
-    foreach k {0 2 4} { drop $name $k $slot(sum) }
-    foreach k {1 3} { drop $name $k $slot(copy) }
+    foreach k {1 3} { drop $name $k $slot(sum) }
+    foreach k {0 2 4} { drop $name $k $slot(copy) }
     tie $name $outer $slot(copy)
-    track $slot(sum) $bank($edge,sum_$side) [strip $name [expr {$side eq "a" ? 4 : 0}]]
-    track $slot(copy) $bank($edge,copy_$side) [strip $name [expr {$side eq "a" ? 3 : 1}]]
+    track $slot(sum) $bank($edge,sum_$side) [strip $name [expr {$side eq "a" ? 3 : 1}]]
+    track $slot(copy) $bank($edge,copy_$side) [strip $name [expr {$side eq "a" ? 4 : 0}]]
     up $bank($edge,sum_$side) $slot(sum)
     up $bank($edge,copy_$side) $slot(copy)
     riser $bank($edge,sum_$side) $join(sum_$side) $slot(sum)
@@ -432,7 +434,8 @@ up $middle(stack_gate) $slot(stack_gate)
 riser $middle(stack_gate) [expr {[lindex $rows 3] - 2.4}] $slot(stack_gate)
 riser $middle(stack_mid) [expr {[lindex $rows 2] - 1.2}] [expr {[lindex $rows 1] - 1.2}]
 
-# pedestal cascodes and their bias diode, mirrored about the pedestal rows' axis
+# pedestal cascodes and their bias diode, mirrored about the pedestal rows' axis; the sum drains take the
+# inner strips
 set pc 108.7
 device xped_cas_a sg13_hv_nmos [expr {$px - 9.5}] $pc 10 1 4
 device xcas_diode sg13_hv_nmos $px $pc 10 1 1
@@ -444,15 +447,17 @@ set slot(cas_res) [expr {$pc - 2.4}]
 set slot(cas_gate) [bar xped_cas_a -1]
 foreach side {a b} edge {left right} {
     set name xped_cas_$side
-    foreach k {0 2 4} { drop $name $k $slot(sum) }
-    foreach k {1 3} { drop $name $k $slot(ped) }
+    foreach k {1 3} { drop $name $k $slot(sum) }
+    foreach k {0 2 4} { drop $name $k $slot(ped) }
     foreach k {0 1 2 3} { via via2 [finger $name $k] $slot(cas_gate) }
     tie $name -1 $slot(vss)
     tie $name 1 $slot(vss)
-    track $slot(sum) [strip $name 0] [strip $name 4]
+    track $slot(sum) [strip $name 1] [strip $name 3]
 }
-track $slot(ped) $bank(left,ped_a) [strip xped_cas_a 3]
-track $slot(ped) [strip xped_cas_b 1] $bank(right,ped_b)
+set sumriser(a) [strip xped_cas_a 3]
+set sumriser(b) [strip xped_cas_b 1]
+track $slot(ped) $bank(left,ped_a) [strip xped_cas_a 4]
+track $slot(ped) [strip xped_cas_b 0] $bank(right,ped_b)
 up $bank(left,ped_a) $slot(ped)
 up $bank(right,ped_b) $slot(ped)
 riser $bank(left,ped_a) $top $slot(ped)
@@ -488,11 +493,12 @@ set outbank(cross_b) $tip
 set outbank(outp) [expr {$tip + 0.6}]
 set outbank(vss_east) [expr {$tip + 1.2}]
 set outbank(sum_b) [expr {$tip + 1.8}]
-set outbank(sum_a) [expr {$tip + 2.4}]
+set outbank(sum_a) [expr {$tip + 3.6}]
 foreach kind {da db xa xb sa sb} { set count($kind) 0 }
 foreach y $outrows kinds $outplan {
     set row [concat d $kinds d]
-    foreach net {outn outp cross_a cross_b sum_a sum_b} { set reach($net) {} }
+    foreach net {outn outp cross_a cross_b} { set reach($net) {} }
+    foreach side {a b} { set reach(sum_$side) $sumriser($side) }
     for {set c 0} {$c < 10} {incr c} {
         set kind [lindex $row $c]
         set x [expr {$ox + ($c - 4.5) * 4.72}]
@@ -518,8 +524,11 @@ foreach y $outrows kinds $outplan {
         }
         drop $name 1 $y
     }
+    # cross_a runs on 3.88 um past its last drain, twice a drain strip's offset from its finger, so that the
+    # two cross nets, whose risers are mirrored, carry tracks of one length
     foreach net {outn cross_a} {
-        track [expr {$y + $offset($net)}] $outbank($net) [tcl::mathfunc::max {*}$reach($net)]
+        set end [expr {[tcl::mathfunc::max {*}$reach($net)] + ($net eq "cross_a" ? 3.88 : 0)}]
+        track [expr {$y + $offset($net)}] $outbank($net) $end
     }
     foreach net {outp cross_b} {
         track [expr {$y + $offset($net)}] [tcl::mathfunc::min {*}$reach($net)] $outbank($net)
@@ -544,23 +553,18 @@ foreach x [list $outbank(vss_west) $outbank(vss_east)] {
     up $x $slot(vss)
 }
 
-# sum nets: each pedestal cascode rises straight into its side's gate track, and the loop array's west bank
-# reaches the mirrors' east risers by two short tracks kept 1.4 um apart
-foreach side {a b} x [list [expr {$px - 6.9}] [expr {$px + 6.9}]] y [list [expr {[lindex $outrows 1] + 1.97}] \
-        [expr {[lindex $outrows 1] - 1.97}]] {
+# sum nets: each pedestal cascode rises straight into its side's gate track, and the loop array's sum joins
+# run on in metal5 to the mirrors' east risers
+foreach side {a b} y [list [expr {[lindex $outrows 1] + 1.97}] [expr {[lindex $outrows 1] - 1.97}]] {
+    set x $sumriser($side)
     riser $x [expr {$pc + 1.2}] $y
     up $x [expr {$pc + 1.2}]
     up $x $y
-    set sumriser($side) $x
 }
-set bus(sum_a) 113.0
-set bus(sum_b) 114.4
 foreach net {sum_a sum_b} {
-    track $bus($net) $outbank($net) $bank(west,$net)
-    riser $outbank($net) $bus($net) [expr {[lindex $outrows 0] + ($net eq "sum_a" ? 1.97 : -1.97)}]
-    up $outbank($net) $bus($net)
-    riser $bank(west,$net) $join($net) $bus($net)
-    up $bank(west,$net) $bus($net)
+    line $join($net) $outbank($net) $bank(west,$net)
+    riser $outbank($net) $join($net) [expr {[lindex $outrows 0] + ($net eq "sum_a" ? 1.97 : -1.97)}]
+    down $outbank($net) $join($net)
 }
 
 # cross-path pmos mirrors: two rows of 3 um fingers in one well, in the same kind of plan as the output mirrors
