@@ -78,13 +78,13 @@ proc via {layers x y {size 0.3}} {
     }
 }
 
-# metal3 runs along x and metal4 along y
+# metal3 runs along x and metal4 along y, 0.2 um wide for less capacitance, on a 0.6 um pitch or wider
 proc track {y x0 x1} {
-    rect metal3 [expr {min($x0, $x1) - 0.15}] [expr {$y - 0.15}] [expr {max($x0, $x1) + 0.15}] [expr {$y + 0.15}]
+    rect metal3 [expr {min($x0, $x1) - 0.15}] [expr {$y - 0.1}] [expr {max($x0, $x1) + 0.15}] [expr {$y + 0.1}]
 }
 
 proc riser {x y0 y1} {
-    rect metal4 [expr {$x - 0.15}] [expr {min($y0, $y1) - 0.15}] [expr {$x + 0.15}] [expr {max($y0, $y1) + 0.15}]
+    rect metal4 [expr {$x - 0.1}] [expr {min($y0, $y1) - 0.15}] [expr {$x + 0.1}] [expr {max($y0, $y1) + 0.15}]
 }
 
 proc drop {name k y} { via via2 [strip $name $k] $y }
@@ -122,7 +122,7 @@ proc strap {name k side} {
 
 # metal5 runs along x, for the supplies, the bias gates and the enables; lift takes a gate bar up to it
 proc line {y x0 x1} {
-    rect metal5 [expr {min($x0, $x1) - 0.15}] [expr {$y - 0.15}] [expr {max($x0, $x1) + 0.15}] [expr {$y + 0.15}]
+    rect metal5 [expr {min($x0, $x1) - 0.15}] [expr {$y - 0.1}] [expr {max($x0, $x1) + 0.15}] [expr {$y + 0.1}]
 }
 proc lift {x y} {
     via via2 $x $y
