@@ -475,8 +475,13 @@ track $slot(cas_gate) [finger xped_cas_a 0] [finger xped_cas_b 3]
 # output mirrors: two rows of 3.5 um fingers in a plan that maps onto itself under a half turn, so that each
 # sum diode, its direct copy and its cross copy share one centroid, a with b; mirror-symmetric with a and b
 # exchanged, with a dummy at each end of every row; each track ends at the last finger that it serves
+# the b gates meet on one track between the rows and the a gates on one track outside each row, each 0.63 um
+# off the gate bars, so that no a track lies beside or over a b gate
 set ox $px
-set outrows {125.5 120.5}
+set outrows {125.7 120.5}
+set gatetrack(a,0) [expr {[lindex $outrows 0] + 2.6}]
+set gatetrack(a,1) [expr {[lindex $outrows 1] - 2.6}]
+set gatetrack(b) [expr {[lindex $outrows 1] + 2.6}]
 set outplan {
     {da xa db sa sb da xb db}
     {db xb da sb sa db xa da}
@@ -495,10 +500,11 @@ set outbank(vss_east) [expr {$tip + 1.2}]
 set outbank(sum_b) [expr {$tip + 1.8}]
 set outbank(sum_a) [expr {$tip + 3.6}]
 foreach kind {da db xa xb sa sb} { set count($kind) 0 }
-foreach y $outrows kinds $outplan {
+set reach(sum_b) $sumriser(b)
+foreach y $outrows kinds $outplan r {0 1} {
     set row [concat d $kinds d]
     foreach net {outn outp cross_a cross_b} { set reach($net) {} }
-    foreach side {a b} { set reach(sum_$side) $sumriser($side) }
+    set reach(sum_a) $sumriser(a)
     for {set c 0} {$c < 10} {incr c} {
         set kind [lindex $row $c]
         set x [expr {$ox + ($c - 4.5) * 4.72}]
@@ -512,9 +518,12 @@ foreach y $outrows kinds $outplan {
         }
         set name [dict get $outprefix $kind][incr count($kind)]
         device $name sg13_hv_nmos $x $y 3.5 3.5 1 0
-        set side [expr {[string index $kind 1] eq "a" ? 1 : -1}]
-        via via2 $x [bar $name $side]
-        lappend reach(sum_[string index $kind 1]) $x
+        set half [string index $kind 1]
+        set side [expr {($half eq "a") == ($r == 0) ? 1 : -1}]
+        set g [bar $name $side]
+        via via2 $x $g
+        rect metal3 [expr {$x - 0.15}] [expr {$g - 0.15 * $side}] [expr {$x + 0.15}] [expr {$g + 0.73 * $side}]
+        lappend reach(sum_$half) $x
         if {[string index $kind 0] eq "s"} {
             strap $name 0 $side
         } else {
@@ -537,11 +546,11 @@ foreach y $outrows kinds $outplan {
     track $y $outbank(vss_west) $outbank(vss_east)
     up $outbank(vss_west) $y
     up $outbank(vss_east) $y
-    track [expr {$y + 1.97}] [tcl::mathfunc::min {*}$reach(sum_a)] $outbank(sum_a)
-    track [expr {$y - 1.97}] [tcl::mathfunc::min {*}$reach(sum_b)] $outbank(sum_b)
-    up $outbank(sum_a) [expr {$y + 1.97}]
-    up $outbank(sum_b) [expr {$y - 1.97}]
+    track $gatetrack(a,$r) [tcl::mathfunc::min {*}$reach(sum_a)] $outbank(sum_a)
+    up $outbank(sum_a) $gatetrack(a,$r)
 }
+track $gatetrack(b) [tcl::mathfunc::min {*}$reach(sum_b)] $outbank(sum_b)
+up $outbank(sum_b) $gatetrack(b)
 set outring [list [expr {$ox - 24.4}] 117.3 [expr {$ox + 24.4}] 128.7]
 ptap_ring {*}$outring
 foreach y $outrows {
@@ -555,7 +564,7 @@ foreach x [list $outbank(vss_west) $outbank(vss_east)] {
 
 # sum nets: each pedestal cascode rises straight into its side's gate track, and the loop array's sum joins
 # run on in metal5 to the mirrors' east risers
-foreach side {a b} y [list [expr {[lindex $outrows 1] + 1.97}] [expr {[lindex $outrows 1] - 1.97}]] {
+foreach side {a b} y [list $gatetrack(a,1) $gatetrack(b)] {
     set x $sumriser($side)
     riser $x [expr {$pc + 1.2}] $y
     up $x [expr {$pc + 1.2}]
@@ -563,7 +572,7 @@ foreach side {a b} y [list [expr {[lindex $outrows 1] + 1.97}] [expr {[lindex $o
 }
 foreach net {sum_a sum_b} {
     line $join($net) $outbank($net) $bank(west,$net)
-    riser $outbank($net) $join($net) [expr {[lindex $outrows 0] + ($net eq "sum_a" ? 1.97 : -1.97)}]
+    riser $outbank($net) $join($net) [expr {$net eq "sum_a" ? $gatetrack(a,0) : $gatetrack(b)}]
     down $outbank($net) $join($net)
 }
 
