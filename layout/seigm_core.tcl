@@ -5,8 +5,8 @@
 cellname rename (UNNAMED) seigm_core
 
 # placement
-# a device is centred on (x, y); its source and drain strips are metal2, numbered from the left
-# (even strips are drains), and its gate bars are metal2 at the top and bottom of the fingers
+# a device is centred on (x, y); its source and drain strips are metal2, numbered from the left (the
+# generator's drains are the even ones), and its gate bars are metal2 at the top and bottom of the fingers
 proc place {name type x y args} {
     box 0 0 0 0
     magic::gencell sg13g2::$type $name {*}$args
@@ -261,7 +261,8 @@ foreach y $pedrows { track $y [expr {$px - 37.02}] $bank(left,vss) }
 foreach y $pedrows { via {via1 via2} [expr {$px - 37.02}] $y 0.4 }
 
 # degeneration resistors: one row of 19 strips, a dummy at each end and in the middle, with the a, b and
-# replica strips placed so that the three groups share one centroid (sums of positions 56, 56 and 16)
+# replica strips placed so that the three groups share one centroid (their positions among the 17 inner
+# strips add up to 56, 56 and 16); heads on the west, feet on vss at the east
 set rx 60.0
 set ry 15.0
 resistor xres $rx $ry 1 115 19
