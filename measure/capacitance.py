@@ -6,7 +6,7 @@ from pathlib import Path
 
 from measure.table import MeasureError, print_figures
 
-# the squarers' and pedestal sinks' nets, a side each
+# the nets of the squarers, the output mirrors and the pedestal sinks, a side each
 PAIRS = (
     ("sqa", "sqb"),
     ("sum_a", "sum_b"),
