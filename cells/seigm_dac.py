@@ -84,13 +84,6 @@ def netlist():
         "xicb ixb icgate vdd vdd sg13_hv_pmos w=2u l=4u    $ one finger",
         "xofficgate icgate en vdd vdd sg13_hv_pmos w=1u l=0.5u    $ clamp, rated length",
         "",
-        "* array routing",
-        "xwire_vbu vbu vss cparasitic c=30f    $ wire load estimate",
-        "xwire_vcu vcu vss cparasitic c=30f    $ wire load estimate",
-        "xwire_casa casa vss cparasitic c=10f    $ wire load estimate",
-        "xwire_casb casb vss cparasitic c=10f    $ wire load estimate",
-        "xwire_dump dump vss cparasitic c=20f    $ wire load estimate",
-        "",
         ".ends",
     ]
     return "\n".join(lines) + "\n"
