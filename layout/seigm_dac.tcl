@@ -39,11 +39,6 @@ proc bar {name} {
     expr {$y + $side * ($w / 2.0 + 0.22)}
 }
 
-proc span {name} {
-    lassign $::geometry($name) x y w l nf
-    expr {$nf * ($l + 0.38) / 2.0}
-}
-
 # drawing
 proc rect {layer x0 y0 x1 y1} {
     box [expr {min($x0, $x1)}]um [expr {min($y0, $y1)}]um [expr {max($x0, $x1)}]um [expr {max($y0, $y1)}]um
@@ -94,15 +89,13 @@ proc gate {name k y} {
     return $x
 }
 
-# a dummy: both strips joined to the gate bar by metal2, so that the device is shorted
-proc short {name} {
+# a dummy: one metal2 plate over both strip ends and the gate bar shorts it; dx and dy place a device of
+# the unit at one of its copies
+proc short {name {dx 0} {dy 0}} {
     lassign $::geometry($name) cx cy w l nf side
-    set g [bar $name]
-    set h [expr {$w / 2.0 - 0.3}]
-    foreach k {0 1} sign {-1 1} {
-        set x [strip $name $k]
-        rect metal2 [expr {$x + 0.1 * $sign}] [expr {$cy + $side * $h}] [expr {$x - 0.4 * $sign}] [expr {$g + $side * 0.145}]
-    }
+    set inner [expr {$dy + $cy + $side * ($w / 2.0 - 0.3)}]
+    set outer [expr {$dy + [bar $name] + $side * 0.145}]
+    rect metal2 [expr {$dx + [strip $name 0] - 0.1}] $inner [expr {$dx + [strip $name 1] + 0.1}] $outer
 }
 
 proc name {net layer x y} {
@@ -172,8 +165,6 @@ set pairs [lsort -real -index 0 $pairs]
 # bit 0 of each side takes the nearest pair, one unit either side of the centre, and the keep unit the
 # farthest, opposite a spare dummy; each other set spreads its pairs evenly over the ranking, a and b
 # alternating, so that gradients of every shape reach the two sides alike
-set split_near {groupa0 groupb0}
-set split_far {dump {}}
 set spread {groupa1 groupb1 icgate groupa2 groupb2 groupa3 groupb3 groupa4 groupb4 groupa5 groupb5}
 set tokens {}
 set order 0
@@ -190,7 +181,7 @@ if {[llength $tokens] + 2 != [llength $pairs]} { error "[llength $tokens] pairs 
 
 set taken [dict create]
 foreach net [dict keys $units] { dict set taken $net 0 }
-proc next {net} {
+proc take {net} {
     set index [dict get $::taken $net]
     dict incr ::taken $net
     lindex [dict get $::units $net] $index
@@ -198,15 +189,15 @@ proc next {net} {
 
 set plan [dict create]
 lassign [lindex $pairs 0] d c r
-dict set plan $c,$r [list [next groupa0] groupa0]
-dict set plan [expr {12 - $c}],[expr {13 - $r}] [list [next groupb0] groupb0]
+dict set plan $c,$r [list [take groupa0] groupa0]
+dict set plan [expr {12 - $c}],[expr {13 - $r}] [list [take groupb0] groupb0]
 lassign [lindex $pairs end] d c r
-dict set plan $c,$r [list [next dump] dump]
+dict set plan $c,$r [list [take dump] dump]
 foreach token $tokens place [lrange $pairs 1 end-1] {
     set net [lindex $token 2]
     lassign $place d c r
-    dict set plan $c,$r [list [next $net] $net]
-    dict set plan [expr {12 - $c}],[expr {13 - $r}] [list [next $net] $net]
+    dict set plan $c,$r [list [take $net] $net]
+    dict set plan [expr {12 - $c}],[expr {13 - $r}] [list [take $net] $net]
 }
 dict for {net names} $units {
     if {[dict get $taken $net] != [llength $names]} { error "$net: [dict get $taken $net] of [llength $names] units placed" }
@@ -244,17 +235,14 @@ for {set r 0} {$r < $rows} {incr r} {
         getcell seigm_dac_unit child 0 0 parent ${x}um ${y}um
         identify $unit
         if {$net eq ""} {
-            # dummy: every terminal on its own vss strip
-            rect metal2 [expr {$x - 10.29}] [expr {$y - 1.615}] [expr {$x - 9.7}] [expr {$y - 1.0}]
-            rect metal2 [expr {$x + 9.7}] [expr {$y - 1.615}] [expr {$x + 10.29}] [expr {$y - 1.0}]
-            rect metal2 [expr {$x - 11.67}] [expr {$y + 3.5}] [expr {$x - 11.1}] [expr {$y + 4.115}]
-            rect metal2 [expr {$x - 10.66}] [expr {$y + 3.5}] [expr {$x - 10.09}] [expr {$y + 4.115}]
-            rect metal2 [expr {$x - 8.99}] [expr {$y + 2.85}] [expr {$x - 7.81}] [expr {$y + 3.365}]
+            # dummy: its devices shorted, and tied to vss through the unit's own source strips
+            foreach name {xsource xcascode xoffmid} { short $name $x $y }
             continue
         }
         via via2 [expr {$x + 8.0}] [expr {$y - 1.47}]
         via via2 [expr {$x - 10.88}] [expr {$y + 3.97}]
         via via2 [expr {$x - 8.4}] [expr {$y + 3.22}]
+        # the clamp's short gate bar is widened upward to metal2's least area
         rect metal2 [expr {$x - 8.55}] [expr {$y + 3.075}] [expr {$x - 8.25}] [expr {$y + 3.6}]
         via via2 [expr {$x - 11.57}] [expr {$y + 2.2}]
         track [expr {$y + 2.2}] [expr {$x - 11.57}] [expr {$x + $offset($net)}]
