@@ -128,8 +128,8 @@ via via2 -7.91 0
 via via2 10.19 0
 load seigm_dac
 
-# unit array: every active unit, both sides and the tracking and keep units, in 11 columns by 12 rows, with a
-# ring of dummy units; row r has the tracks vbu (r - 1.47), vss (r), the unit outputs (r + 2.2), enb
+# unit array: every active unit, both sides and the tracking and keep units, in 11 columns by 12 rows with one
+# spare, inside a ring of dummy units; row r has the tracks vbu (r - 1.47), vss (r), the unit outputs (r + 2.2), enb
 # (r + 3.22) and vcu (r + 3.97), and a substrate tie at r - 2.4
 set pitch_x 23.6
 set pitch_y 7.2
@@ -163,8 +163,8 @@ for {set r 1} {$r <= 6} {incr r} {
 set pairs [lsort -real -index 0 $pairs]
 
 # bit 0 of each side takes the nearest pair, one unit either side of the centre, and the keep unit the
-# farthest, opposite a spare dummy; each other set spreads its pairs evenly over the ranking, a and b
-# alternating, so that gradients of every shape reach the two sides alike
+# farthest, opposite a spare dummy; each other set spreads its pairs evenly over the ranking, a and b in
+# turn, so that a gradient that grows away from the centre reaches every set in proportion to its size
 set spread {groupa1 groupb1 icgate groupa2 groupb2 groupa3 groupb3 groupa4 groupb4 groupa5 groupb5}
 set tokens {}
 set order 0
