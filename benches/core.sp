@@ -14,7 +14,7 @@ ben en 0 v=v(on)*v(vdd_bench)
 iref 0 iref dc 10u
 rsource iref 0 10meg
 csource iref 0 1p
-xbias vdd_bench 0 iref en enb vbn vcn vbp vcp vbu vcu vcout seigm_bias
+xbias vdd_bench 0 iref en enb enc encb vbn vcn vbp vcp vbu vcu vcout seigm_bias
 
 * dac stand-in: code units of 10/15 uA through the common output cascode, and ic = 0.8 unit into each input
 * the 1 gohm holds the cascode source while the stand-in carries nothing
@@ -51,7 +51,7 @@ iprobe_sqa 0 sqa dc 0 ac 0
 iprobe_sum 0 xdut.sum_a dc 0 ac 0
 iprobe_cross 0 xdut.cross_a dc 0 ac 0
 
-xdut vdd 0 en enb sqa sqb outp outn vbn vbp vcp seigm_core
+xdut vdd 0 en enb en enb sqa sqb outp outn vbn vbp vcp seigm_core
 
 * replicas of the s-node diodes, each held at its s node by an ideal follower, read the squarer outputs without loading the core
 * the static pedestal sinks also pull current from s, and their differential part is taken as zero
@@ -81,18 +81,18 @@ show all : vds vdss vgs vsb > core_off.txt
 let off_idd_ua = -1e6*i(vcore)
 echo "off_idd_ua = $&off_idd_ua"
 
-* im at 50, 100 and 150 mV from the pair bench's gm1 at this corner: 118 uS at tt, 94 ss_hot, 128 ss_cold, 137 ff_cold
+* im at 50, 100 and 150 mV from the pair bench's gm1 at this corner: 119 uS at tt, 101 ss_hot, 117 ss_cold, 135 ff_cold
 let supply = v(vdd)
 let celsius_now = v(celsius)
-let gm1_us = 118
+let gm1_us = 119
 if supply > 3.45
-  let gm1_us = 137
+  let gm1_us = 135
 else
   if celsius_now > 75
-    let gm1_us = 94
+    let gm1_us = 101
   end
   if celsius_now < 0
-    let gm1_us = 128
+    let gm1_us = 117
   end
 end
 let im_chord = gm1_us*0.05
