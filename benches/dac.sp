@@ -131,30 +131,9 @@ let span = -i(vixa)
 let range = 100*(vecmax(span) - vecmin(span))/ixa63*1e6
 echo "range_pct = $&range"
 
-* devices of both blocks by kind: analog ones are held to the saturation margin
-set analogn = ( xbias.xref xbias.xhelpn xbias.xvcnrep xbias.xvcpsnk xbias.xvbpcsn xbias.xvbpsnk xbias.xvbucsn xbias.xvbusnk xbias.xvcurep xbias.xvcoutrep xdac.xouta xdac.xoutb )
-set analogp = ( xbias.xhelpp xbias.xvcnsrc xbias.xvcprep xbias.xvbptop xbias.xvbpcas xbias.xvbutop xbias.xvbucas xbias.xvcusrc xbias.xvcoutsrc xdac.xdump xdac.xicdiode xdac.xica xdac.xicb )
-set switchn = ( xbias.xeninvn xbias.xoffpass xbias.xoffvbn xbias.xoffvcn xbias.xoffvbpsnk xbias.xoffvbu xbias.xoffvbusnk xbias.xoffvcu xbias.xoffvcout xdac.xoffcasa xdac.xoffcasb )
-set switchp = ( xbias.xeninvp xbias.xoffhelp xbias.xoffvcp xbias.xoffvbp xbias.xoffvbpmid xbias.xoffvbumid xdac.xoffdump xdac.xofficgate )
-foreach unit xkeep xicunit0 xicunit1 xicunit2 xicunit3
-  set analogn = ( $analogn xdac.{$unit}.xsource xdac.{$unit}.xcascode )
-  set switchn = ( $switchn xdac.{$unit}.xoffmid )
-end
-foreach bit 0 1 2 3 4 5
-  set switchp = ( $switchp xdac.xnorp{$bit}a xdac.xnorp{$bit}b xdac.xinvp{$bit} )
-  set switchn = ( $switchn xdac.xnorn{$bit}a xdac.xnorn{$bit}b xdac.xinvn{$bit} xdac.xoffnor{$bit} )
-  foreach side a b
-    set switchn = ( $switchn xdac.xsteer{$side}{$bit} xdac.xshunt{$side}{$bit} )
-    foreach index 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
-      if $index < 2^$bit
-        set analogn = ( $analogn xdac.xunit{$side}{$bit}_{$index}.xsource xdac.xunit{$side}{$bit}_{$index}.xcascode )
-        set switchn = ( $switchn xdac.xunit{$side}{$bit}_{$index}.xoffmid )
-      end
-    end
-  end
-end
-
 * saturation margin at code 63 with the outputs at the bottom of their range
+* the listings judge the drawn cells too, whose devices the extraction renumbers; measure.stress keeps the
+* dac's devices drawn longer than the rated lengths, which leaves out its switches, clamps and logic
 alter vixa dc = $&lowlevel
 alter vixb dc = $&lowlevel
 op
@@ -162,25 +141,7 @@ let udrain = v(xdac.xunita5_0.mid)
 let casv = v(xdac.casa)
 echo "udrain_v = $&udrain"
 echo "cas_v = $&casv"
-setplot const
-let margin = 10
-foreach device $analogn
-  let present = @n.{$device}.nsg13_hv_nmos[vds] - @n.{$device}.nsg13_hv_nmos[vdss]
-  if present < margin
-    let margin = present
-    set marginat = $device
-  end
-end
-foreach device $analogp
-  let present = @n.{$device}.nsg13_hv_pmos[vds] - @n.{$device}.nsg13_hv_pmos[vdss]
-  if present < margin
-    let margin = present
-    set marginat = $device
-  end
-end
-let marginmv = margin*1e3
-echo "margin_mv = $&marginmv"
-echo "# margin_mv at $marginat"
+show all : vds vdss vgs vsb l > dac_low.txt
 
 * enable low at code 0
 alter vcode5 dc = 0
@@ -196,32 +157,7 @@ alter ven dc = 0
 op
 let off = -i(vixa)*1e9
 echo "ixa_off_na = $&off"
-
-* largest of vgs, vds, vgd, vsb, vdb and vgb over every device, which must stay within the supply
-setplot const
-let stress = 0
-foreach device $analogn $switchn
-  let vgs = @n.{$device}.nsg13_hv_nmos[vgs]
-  let vds = @n.{$device}.nsg13_hv_nmos[vds]
-  let vsb = @n.{$device}.nsg13_hv_nmos[vsb]
-  let present = max(max(abs(vgs), abs(vds)), max(abs(vgs - vds), max(abs(vsb), max(abs(vsb + vds), abs(vsb + vgs)))))
-  if present > stress
-    let stress = present
-    set stressat = $device
-  end
-end
-foreach device $analogp $switchp
-  let vgs = @n.{$device}.nsg13_hv_pmos[vgs]
-  let vds = @n.{$device}.nsg13_hv_pmos[vds]
-  let vsb = @n.{$device}.nsg13_hv_pmos[vsb]
-  let present = max(max(abs(vgs), abs(vds)), max(abs(vgs - vds), max(abs(vsb), max(abs(vsb + vds), abs(vsb + vgs)))))
-  if present > stress
-    let stress = present
-    set stressat = $device
-  end
-end
-echo "off_vmax_v = $&stress"
-echo "# off_vmax_v at $stressat"
+show all : vds vdss vgs vsb > dac_off.txt
 .endc
 
 .end

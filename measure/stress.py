@@ -6,7 +6,7 @@ from pathlib import Path
 from measure.table import MeasureError, print_figures
 
 PARAMETERS = ("vds", "vdss", "vgs")
-OPTIONAL = ("vsb",)
+OPTIONAL = ("vsb", "l")
 UNKNOWN = "?????????"
 ON_VGS = 0.3
 # a converged operating point holds a node only to about reltol times the supply (3e-5 of 3.6 V in the
@@ -32,7 +32,8 @@ def parse_show(text):
         present = PARAMETERS + tuple(parameter for parameter in OPTIONAL if parameter in columns)
         for index, name in enumerate(names):
             values = [columns[parameter][index] for parameter in present]
-            if all(value == UNKNOWN for value in values):
+            # sources, resistors and capacitors list no MOS voltages, whatever else they list
+            if all(columns[parameter][index] == UNKNOWN for parameter in PARAMETERS):
                 continue
             try:
                 numbers = [float(value) for value in values]
@@ -92,10 +93,19 @@ def terminal_peak(devices):
     return peak(value), name
 
 
-def saturation_margin(devices, prefix, on_vgs=ON_VGS):
-    """Smallest vds - vdss of the conducting devices under prefix; dummies and open switches have abs(vgs) < on_vgs."""
+def saturation_margin(devices, prefix, on_vgs=ON_VGS, longer_than=None):
+    """Smallest vds - vdss of the conducting devices under prefix; dummies and open switches have abs(vgs) < on_vgs.
+
+    With longer_than (m), devices at or below that drawn length are left out, as switches and logic at the
+    rated lengths are, which an extracted netlist no longer tells apart by name.
+    """
     chosen = [(name, value) for name, value in devices
               if name.startswith(prefix) and abs(value["vgs"]) >= on_vgs]
+    if longer_than is not None:
+        unsized = [name for name, value in chosen if "l" not in value]
+        if unsized:
+            raise MeasureError(f"no l listed for {unsized[0]}")
+        chosen = [(name, value) for name, value in chosen if value["l"] > longer_than]
     if not chosen:
         raise MeasureError(f"no conducting device under {prefix}")
     name, value = min(chosen, key=lambda item: item[1]["vds"] - item[1]["vdss"])
@@ -113,6 +123,8 @@ def main(argv=None):
                         help="leave out of the voltage figures devices whose name holds this text")
     parser.add_argument("--margin", action="append", default=[], metavar="LABEL=PREFIX:NAME",
                         help="smallest vds - vdss, in mV, of the conducting devices under PREFIX in set NAME")
+    parser.add_argument("--longer-than", type=float, default=None, metavar="UM",
+                        help="margins judge only devices drawn longer than this, in um")
     parser.add_argument("--over-supply", action="append", default=[], metavar="LABEL=NAME",
                         help="largest terminal voltage of any device in set NAME less the supply, in mV")
     parser.add_argument("--vdd", type=float, default=None,
@@ -143,7 +155,8 @@ def main(argv=None):
             prefix, _, name = rest.rpartition(":")
             if name not in sets or not label or not prefix:
                 raise MeasureError(f"bad --margin {item!r}")
-            value, device = saturation_margin(sets[name], prefix)
+            longer = args.longer_than * 1e-6 if args.longer_than is not None else None
+            value, device = saturation_margin(sets[name], prefix, longer_than=longer)
             figures[label] = value * 1e3
             print(f"# {label} at {device}")
         for item in args.over_supply:

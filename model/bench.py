@@ -20,6 +20,7 @@ F0 = 10e3
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
 SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE)
 ERROR = re.compile(r"^\s*error\b", re.IGNORECASE)
+PATH = re.compile(r"\b(x\w+(?:\.\w+)+)", re.IGNORECASE)
 
 
 class BenchError(Exception):
@@ -45,9 +46,56 @@ def expand(path, cells):
     return lines
 
 
+def hierarchy(lines):
+    """Each subcircuit's instances and the subcircuit each one calls; the deck's own under the key None."""
+    instances = {None: {}}
+    current = None
+    for line in lines:
+        tokens = line.split()
+        if not tokens:
+            continue
+        head = tokens[0].lower()
+        if head == ".subckt" and len(tokens) > 1:
+            current = tokens[1].lower()
+            instances[current] = {}
+        elif head == ".ends":
+            current = None
+        elif head.startswith("x"):
+            called = [token for token in tokens[1:] if "=" not in token]
+            if called:
+                instances.setdefault(current, {})[head] = called[-1].lower()
+    return instances
+
+
+def flatten_paths(lines, netlist_lines):
+    """Probe paths into a drawn cell, whose extracted netlist is flat, rewritten as signoff writes them.
+
+    A path runs down the hierarchy as long as each name is an instance; the rest below a flat cell is one
+    net name joined by underscores, as x1/n becomes x1_n in the extraction.
+    """
+    instances = hierarchy(netlist_lines)
+    instances[None] = hierarchy(lines)[None]
+
+    def flatten(match):
+        parts = match.group(1).split(".")
+        cell = instances[None].get(parts[0].lower())
+        if cell is None:
+            return match.group(1)
+        index = 1
+        while index < len(parts) - 1 and parts[index].lower() in instances.get(cell, {}):
+            cell = instances[cell][parts[index].lower()]
+            index += 1
+        if cell not in instances or len(parts) - index < 2:
+            return match.group(1)
+        return ".".join(parts[:index] + ["_".join(parts[index:])])
+
+    return [PATH.sub(flatten, line) if not line.lstrip().lower().startswith("x") else line for line in lines]
+
+
 def compose(deck, header, netlist, out):
     """Write a deck as signoff would: title, corner header, cells, then the bench's own lines."""
     lines = expand(ROOT / deck, cells_in(netlist))
+    lines = flatten_paths(lines, Path(netlist).read_text().splitlines())
     text = [lines[0], f".include {header}", f".include {netlist}"] + lines[1:]
     Path(out).write_text("\n".join(text) + "\n")
 

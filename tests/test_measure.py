@@ -271,6 +271,43 @@ def test_margin_skips_devices_that_are_off():
     assert name == "n.xdut.xcore.xm3.nsg1"
 
 
+def test_margin_leaves_out_short_devices():
+    devices = [("n.x.switch", {"vds": 0.01, "vdss": 0.5, "vgs": 3.3, "l": 0.6e-6}),
+               ("n.x.unit", {"vds": 0.6, "vdss": 0.2, "vgs": 0.9, "l": 20e-6}),
+               ("n.x.cascode", {"vds": 0.5, "vdss": 0.3, "vgs": 1.2, "l": 1e-6})]
+    assert stress.saturation_margin(devices, "n.x.")[1] == "n.x.switch"
+    margin, name = stress.saturation_margin(devices, "n.x.", longer_than=0.65e-6)
+    assert margin == pytest.approx(0.2)
+    assert name == "n.x.cascode"
+    with pytest.raises(MeasureError):
+        stress.saturation_margin(devices, "n.x.", longer_than=30e-6)
+    with pytest.raises(MeasureError, match="no l listed"):
+        stress.saturation_margin([("n.x.a", {"vds": 1, "vdss": 0.2, "vgs": 1})], "n.x.", longer_than=1e-6)
+
+
+def test_other_devices_with_a_length_are_skipped():
+    text = (CASES / "show_listing.txt").read_text() + (
+        " Capacitor: Fixed capacitor\n"
+        "     device           c.xdac.cw12\n"
+        "        vds             ?????????\n"
+        "       vdss             ?????????\n"
+        "        vgs             ?????????\n"
+        "          l                     0\n")
+    assert len(stress.parse_show(text)) == 4
+
+
+def test_length_row_is_read(tmp_path, capsys):
+    text = (CASES / "show_listing.txt").read_text().replace(
+        "        vgs                   2.4                   0.9                   2.4\n",
+        "        vgs                   2.4                   0.9                   2.4\n"
+        "          l                 6e-07                 3e-06                 5e-07\n")
+    (tmp_path / "on.txt").write_text(text)
+    arguments = ["--folder", str(tmp_path), "--set", "on=on.txt", "--longer-than", "0.65",
+                 "--margin", "margin_mv=n.xdut.xpair.:on"]
+    assert stress.main(arguments) == 0
+    assert "margin_mv = 2236.32\n" in capsys.readouterr().out
+
+
 def test_over_supply_from_the_command_line(tmp_path, capsys, monkeypatch):
     (tmp_path / "off.txt").write_text((CASES / "show_listing_off.txt").read_text())
     arguments = ["--folder", str(tmp_path), "--set", "off=off.txt", "--over-supply", "off_stress_mv=off"]

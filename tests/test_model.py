@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from model.bench import agreement, run_model
+from model.bench import agreement, flatten_paths, run_model
 from measure.table import MeasureError, read_figures
 from model.params import CORE, DAC, PAIR, main, model_parameters, single_pole
 
@@ -90,3 +90,40 @@ def test_model_with_kt_five_percent_high_fails_the_comparison(tmp_path):
     values = parameters()
     values["KT"] *= 1.05
     assert agreement(run_model(values, tmp_path, "the test cases, KT 5 % high"), channel()) > 3
+
+
+# probes into drawn cells
+
+FLAT = """.subckt seigm_dac vdd vss ixa
+X0 net1 vbu vss vss sg13_hv_nmos w=1u l=1u
+.ends
+.subckt seigm vdd vss
+xdac vdd vss sqa seigm_dac
+.ends""".splitlines()
+
+SCHEMATIC = """.subckt seigm_dac_unit out vbu
+xsource mid vbu vss vss sg13_hv_nmos w=1u l=1u
+.ends
+.subckt seigm_dac vdd vss ixa
+xunita5_0 groupa5 vbu seigm_dac_unit
+.ends""".splitlines()
+
+
+def test_probe_into_a_flat_cell_is_joined():
+    deck = ["xdac vdd vss ixa seigm_dac", "save v(xdac.xunita5_0.mid) v(xdac.casa)"]
+    assert flatten_paths(deck, FLAT)[1] == "save v(xdac.xunita5_0_mid) v(xdac.casa)"
+
+
+def test_probe_into_a_schematic_is_kept():
+    deck = ["xdac vdd vss ixa seigm_dac", "let u = v(xdac.xunita5_0.mid)"]
+    assert flatten_paths(deck, SCHEMATIC) == deck
+
+
+def test_probe_through_a_parent_is_joined_below_the_flat_cell():
+    deck = ["xdut vdd vss seigm", "let u = v(xdut.xdac.xunita5_0.mid)"]
+    assert flatten_paths(deck, FLAT)[1] == "let u = v(xdut.xdac.xunita5_0_mid)"
+
+
+def test_unknown_instances_and_instance_lines_are_kept():
+    deck = ["xdac vdd vss ixa seigm_dac", "let u = v(xother.a.b)", "xdac.a.b stays"]
+    assert flatten_paths(deck, FLAT) == deck
