@@ -31,17 +31,17 @@ destroy all
 * device voltages at the 150 mV peaks and with enable low
 alter vip dc = 0.075
 op
-show all : vds vdss vgs > devices_pos.txt
+show all : vds vdss vgs l > devices_pos.txt
 destroy all
 alter vip dc = -0.075
 op
-show all : vds vdss vgs > devices_neg.txt
+show all : vds vdss vgs l > devices_neg.txt
 destroy all
 alter vip dc = 0
 alter ven dc = 0
 echo "off-state operating point"
 op
-show all : vds vdss vgs vsb > devices_off.txt
+show all : vds vdss vgs vsb l > devices_off.txt
 .endc
 
 .end

@@ -60,9 +60,13 @@ xoffvcout vcout enb vss vss sg13_hv_nmos w=1u l=0.6u    $ switch, rated length
 * gain cell enable
 * the gain cell wakes only once a dac unit carries half its current, because the squarers turned on with ix near
 * zero give the output the wrong sign while the pair's common current settles
-xrdyunit ready vbu vss vss sg13_hv_nmos w=2.5u l=20u    $ dac unit replica, 0.667 uA when vbu has settled
-xrdysrc ready vbp vdd vdd sg13_hv_pmos w=1u l=15u    $ about 0.33 uA from a vbp unit, so ready falls at half a unit
+xrdyunit rdymid vbu vss vss sg13_hv_nmos w=2.5u l=20u    $ dac unit replica, 0.667 uA when vbu has settled
+xrdycas ready vcu rdymid vss sg13_hv_nmos w=1u l=0.6u    $ cascode at the rated length, which takes the output swing
+xrdysrc rdytop vbp vdd vdd sg13_hv_pmos w=1u l=15u    $ about 0.33 uA from a vbp unit, so ready falls at half a unit
+xrdypcas ready vcp rdytop vdd sg13_hv_pmos w=1u l=0.5u    $ cascode at the rated length, which takes the output swing
 xoffrdy ready en vdd vdd sg13_hv_pmos w=1u l=0.5u    $ clamp, rated length
+xoffrdytop rdytop en vdd vdd sg13_hv_pmos w=1u l=0.5u    $ clamp, rated length
+xoffrdymid rdymid enb vss vss sg13_hv_nmos w=1u l=0.6u    $ clamp, rated length
 xencp1 encmid enb vdd vdd sg13_hv_pmos w=2u l=0.5u    $ logic, rated length
 xencp2 enc ready encmid vdd sg13_hv_pmos w=2u l=0.5u    $ logic, rated length
 xencn1 enc ready vss vss sg13_hv_nmos w=1u l=0.6u    $ logic, rated length

@@ -64,8 +64,18 @@ def parse_show(text):
     return devices
 
 
-def stress(devices, exclude=()):
-    chosen = [(name, value) for name, value in devices
+def drawn_longer(devices, longer_than):
+    """The devices drawn longer than longer_than (m); every device must list its length."""
+    if longer_than is None:
+        return devices
+    unsized = [name for name, value in devices if "l" not in value]
+    if unsized:
+        raise MeasureError(f"no l listed for {unsized[0]}")
+    return [(name, value) for name, value in devices if value["l"] > longer_than]
+
+
+def stress(devices, exclude=(), longer_than=None):
+    chosen = [(name, value) for name, value in drawn_longer(devices, longer_than)
               if not any(pattern in name for pattern in exclude)]
     if not chosen:
         raise MeasureError("every device was excluded")
@@ -99,13 +109,8 @@ def saturation_margin(devices, prefix, on_vgs=ON_VGS, longer_than=None):
     With longer_than (m), devices at or below that drawn length are left out, as switches and logic at the
     rated lengths are, which an extracted netlist no longer tells apart by name.
     """
-    chosen = [(name, value) for name, value in devices
-              if name.startswith(prefix) and abs(value["vgs"]) >= on_vgs]
-    if longer_than is not None:
-        unsized = [name for name, value in chosen if "l" not in value]
-        if unsized:
-            raise MeasureError(f"no l listed for {unsized[0]}")
-        chosen = [(name, value) for name, value in chosen if value["l"] > longer_than]
+    chosen = drawn_longer([(name, value) for name, value in devices
+                           if name.startswith(prefix) and abs(value["vgs"]) >= on_vgs], longer_than)
     if not chosen:
         raise MeasureError(f"no conducting device under {prefix}")
     name, value = min(chosen, key=lambda item: item[1]["vds"] - item[1]["vdss"])
@@ -124,7 +129,7 @@ def main(argv=None):
     parser.add_argument("--margin", action="append", default=[], metavar="LABEL=PREFIX:NAME",
                         help="smallest vds - vdss, in mV, of the conducting devices under PREFIX in set NAME")
     parser.add_argument("--longer-than", type=float, default=None, metavar="UM",
-                        help="margins judge only devices drawn longer than this, in um")
+                        help="voltage figures and margins judge only devices drawn longer than this, in um")
     parser.add_argument("--over-supply", action="append", default=[], metavar="LABEL=NAME",
                         help="largest terminal voltage of any device in set NAME less the supply, in mV")
     parser.add_argument("--vdd", type=float, default=None,
@@ -146,8 +151,9 @@ def main(argv=None):
                                if device[0].startswith(args.within)]
             if not sets[name]:
                 raise MeasureError(f"no device under {args.within!r} in set {name}")
+        longer = args.longer_than * 1e-6 if args.longer_than is not None else None
         for name, devices in sets.items():
-            for label, (value, device) in stress(devices, args.exclude).items():
+            for label, (value, device) in stress(devices, args.exclude, longer).items():
                 figures[f"{name}_{label}"] = value
                 print(f"# {name}_{label} at {device}")
         for item in args.margin:
@@ -155,7 +161,6 @@ def main(argv=None):
             prefix, _, name = rest.rpartition(":")
             if name not in sets or not label or not prefix:
                 raise MeasureError(f"bad --margin {item!r}")
-            longer = args.longer_than * 1e-6 if args.longer_than is not None else None
             value, device = saturation_margin(sets[name], prefix, longer_than=longer)
             figures[label] = value * 1e3
             print(f"# {label} at {device}")

@@ -285,6 +285,13 @@ def test_margin_leaves_out_short_devices():
         stress.saturation_margin([("n.x.a", {"vds": 1, "vdss": 0.2, "vgs": 1})], "n.x.", longer_than=1e-6)
 
 
+def test_voltage_figures_leave_out_short_devices():
+    devices = [("n.x.switch", {"vds": 3.3, "vdss": 0.5, "vgs": 3.3, "l": 0.5e-6}),
+               ("n.x.unit", {"vds": 0.6, "vdss": 0.2, "vgs": 0.9, "l": 20e-6})]
+    assert stress.stress(devices)["vgs_max_v"] == (pytest.approx(3.3), "n.x.switch")
+    assert stress.stress(devices, longer_than=0.65e-6)["vgs_max_v"] == (pytest.approx(0.9), "n.x.unit")
+
+
 def test_other_devices_with_a_length_are_skipped():
     text = (CASES / "show_listing.txt").read_text() + (
         " Capacitor: Fixed capacitor\n"
@@ -300,12 +307,15 @@ def test_length_row_is_read(tmp_path, capsys):
     text = (CASES / "show_listing.txt").read_text().replace(
         "        vgs                   2.4                   0.9                   2.4\n",
         "        vgs                   2.4                   0.9                   2.4\n"
-        "          l                 6e-07                 3e-06                 5e-07\n")
+        "          l                 6e-07                 3e-06                 5e-07\n").replace(
+        "        vgs                   0.9\n", "        vgs                   0.9\n          l                 1e-06\n")
     (tmp_path / "on.txt").write_text(text)
     arguments = ["--folder", str(tmp_path), "--set", "on=on.txt", "--longer-than", "0.65",
                  "--margin", "margin_mv=n.xdut.xpair.:on"]
     assert stress.main(arguments) == 0
-    assert "margin_mv = 2236.32\n" in capsys.readouterr().out
+    out = capsys.readouterr().out
+    assert "margin_mv = 2236.32\n" in out
+    assert "on_vgs_max_v = 0.9\n" in out
 
 
 def test_over_supply_from_the_command_line(tmp_path, capsys, monkeypatch):
