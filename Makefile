@@ -9,7 +9,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-DRAWN := seigm_core
+DRAWN := seigm_core seigm_pair
 GDS := $(DRAWN:%=build/gds/%.gds)
 
 .PHONY: all channel sim deps generated layout pytest test signoff records datasheet budget crossings clean

@@ -20,8 +20,8 @@ xp2 db db vdd vdd sg13_hv_pmos w=10u l=2.1u ng=2 $ matches xp1
 
 * bleed
 * a third of each side's current bypasses the mirrors, and its error cancels in the current common to qa and qb
-xbleed_a da vbp vdd vdd sg13_hv_pmos w=20u l=4u $ vbp unit W/L at twice the length, 10 uA, 80 um2 keeps it out of the offset
-xbleed_b db vbp vdd vdd sg13_hv_pmos w=20u l=4u $ matches xbleed_a
+xbleed_a da vbp vdd vdd sg13_hv_pmos w=20u l=4u ng=2 $ vbp unit W/L at twice the length, 10 uA, 80 um2 keeps it out of the offset; two fingers, so that the pair shares a centroid
+xbleed_b db vbp vdd vdd sg13_hv_pmos w=20u l=4u ng=2 $ matches xbleed_a
 
 * uncascoded copies into qa and qb
 xp1b qb da vdd vdd sg13_hv_pmos w=10u l=2.1u ng=2 $ copy of xp1 into qb, drain at the loop level
@@ -69,11 +69,5 @@ xoff_rep rep en vdd vdd sg13_hv_pmos w=1u l=0.5u $ switch, rated length
 xoff_vcq vcq en vdd vdd sg13_hv_pmos w=1u l=0.5u $ switch, rated length
 xoff_vcx vcx enb vss vss sg13_hv_nmos w=1u l=0.6u $ switch, rated length
 xoff_tail tail_gate enb vss vss sg13_hv_nmos w=1u l=0.6u $ switch, rated length
-
-* wire loads
-xwire_da da vss cparasitic c=20f $ wire load estimate
-xwire_db db vss cparasitic c=20f $ wire load estimate
-xwire_na na vss cparasitic c=20f $ wire load estimate
-xwire_nb nb vss cparasitic c=20f $ wire load estimate
 
 .ends
