@@ -89,34 +89,22 @@ let code_chord_pct = 100*(law_chord[63]/law_chord[0] - 1)
 echo "code_bow_pct = $&code_bow_pct"
 echo "code_chord_pct = $&code_chord_pct"
 
-* smallest vds - vdsat at 150 mV, both loop levels
-set devices = ( xtail_a xtail_b xtail_ref xm1 xm2 xn1d xnc1 xn1a xnc1a xn2d xnc2 xn2b xnc2b xrep_sink xcx_rep )
-set pdevices = ( xtail_src xp1 xp2 xbleed_a xbleed_b xp1b xp2a xp1n xpc1n xp2n xpc2n xrep_load xrep_cas xcx_src )
-set margin = 10
-foreach level 20u 46.5u
-  alter iloop dc = $level
-  foreach input -0.075 0.075
-    alter vdiff dc = $input
-    op
-    foreach device $devices
-      let headroom = @n.xdut.{$device}.nsg13_hv_nmos[vds] - @n.xdut.{$device}.nsg13_hv_nmos[vdss]
-      if headroom < $margin
-        set margin = "$&headroom"
-        set worst = $device
-      end
-    end
-    foreach device $pdevices
-      let headroom = abs(@n.xdut.{$device}.nsg13_hv_pmos[vds]) - abs(@n.xdut.{$device}.nsg13_hv_pmos[vdss])
-      if headroom < $margin
-        set margin = "$&headroom"
-        set worst = $device
-      end
-    end
-  end
-end
-let margin_mv = 1000*$margin
-echo "margin_mv = $&margin_mv"
-echo "smallest margin in $worst"
+* device listings at the 150 mV peaks and both loop levels, from which measure.stress takes the smallest
+* vds - vdsat of the conducting devices (margin_mv); the extraction renumbers devices, so none is named here
+alter iloop dc = 20u
+alter vdiff dc = -0.075
+op
+show all : vds vdss vgs > pair_low_minus.txt
+alter vdiff dc = 0.075
+op
+show all : vds vdss vgs > pair_low_plus.txt
+alter iloop dc = 46.5u
+alter vdiff dc = -0.075
+op
+show all : vds vdss vgs > pair_high_minus.txt
+alter vdiff dc = 0.075
+op
+show all : vds vdss vgs > pair_high_plus.txt
 alter vdiff dc = 0
 alter iloop dc = 20u
 
@@ -155,35 +143,6 @@ alter iloop dc = 1n
 op
 let idd_off_ua = i(vmeas)*1e6
 echo "idd_off_ua = $&idd_off_ua"
-set offn = ( $devices xoff_vcx xoff_tail )
-set offp = ( $pdevices xoff_src_a xoff_src_b xoff_da xoff_db xoff_y1n xoff_y2n xoff_na xoff_nb xoff_rep xoff_vcq )
-let off_vmax_v = 0
-let pass = 0
-foreach type nmos pmos
-  if pass = 0
-    set list = ( $offn )
-  else
-    set list = ( $offp )
-  end
-  let pass = pass + 1
-  foreach device $list
-    let vds = @n.xdut.{$device}.nsg13_hv_{$type}[vds]
-    let vgs = @n.xdut.{$device}.nsg13_hv_{$type}[vgs]
-    let vsb = @n.xdut.{$device}.nsg13_hv_{$type}[vsb]
-    let terminals = vector(6)
-    let terminals[0] = abs(vds)
-    let terminals[1] = abs(vgs)
-    let terminals[2] = abs(vsb)
-    let terminals[3] = abs(vgs-vds)
-    let terminals[4] = abs(vds+vsb)
-    let terminals[5] = abs(vgs+vsb)
-    if vecmax(terminals) > off_vmax_v
-      let off_vmax_v = vecmax(terminals)
-      set offworst = $device
-    end
-  end
-end
-echo "off_vmax_v = $&off_vmax_v"
-echo "largest off-state voltage in $offworst"
+show all : vds vdss vgs vsb > pair_off.txt
 .endc
 .end

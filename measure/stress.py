@@ -115,6 +115,8 @@ def main(argv=None):
                         help="smallest vds - vdss, in mV, of the conducting devices under PREFIX in set NAME")
     parser.add_argument("--over-supply", action="append", default=[], metavar="LABEL=NAME",
                         help="largest terminal voltage of any device in set NAME less the supply, in mV")
+    parser.add_argument("--peak", action="append", default=[], metavar="LABEL=NAME",
+                        help="largest terminal voltage of any device in set NAME, in V")
     parser.add_argument("--vdd", type=float, default=None,
                         help="supply in volts (default: SIGNOFF_VDD)")
     args = parser.parse_args(argv)
@@ -155,6 +157,13 @@ def main(argv=None):
                 raise MeasureError("no supply: give --vdd or set SIGNOFF_VDD")
             value, device = terminal_peak(sets[name])
             figures[label] = round((value - float(supply)) * 1e3 / RESOLUTION_MV) * RESOLUTION_MV
+            print(f"# {label} at {device}")
+        for item in args.peak:
+            label, _, name = item.partition("=")
+            if name not in sets or not label:
+                raise MeasureError(f"bad --peak {item!r}")
+            value, device = terminal_peak(sets[name])
+            figures[label] = value
             print(f"# {label} at {device}")
     except MeasureError as error:
         print(f"stress: {error}", file=sys.stderr)

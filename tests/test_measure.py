@@ -293,6 +293,16 @@ def test_over_supply_resolution(tmp_path, capsys, over, figure):
     assert f"off_stress_mv = {figure}\n" in capsys.readouterr().out
 
 
+def test_peak_from_the_command_line(tmp_path, capsys):
+    (tmp_path / "off.txt").write_text((CASES / "show_listing_off.txt").read_text())
+    arguments = ["--folder", str(tmp_path), "--set", "off=off.txt", "--peak", "off_vmax_v=off"]
+    assert stress.main(arguments) == 0
+    out = capsys.readouterr().out
+    assert "off_vmax_v = 3.6\n" in out
+    assert "# off_vmax_v at n.xdut.xcore.xm2.nsg1\n" in out
+    assert stress.main(["--folder", str(tmp_path), "--set", "off=off.txt", "--peak", "off_vmax_v=on"]) == 1
+
+
 # operating point fallbacks
 
 def test_fallback_after_the_marker_is_counted():
