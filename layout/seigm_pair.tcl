@@ -20,7 +20,7 @@ proc device {name type x y w l nf {guard 0}} {
     set ::geometry($name) [list $x $y $w $l $nf]
 }
 
-# a row of single fingers at the least pitch that keeps their strips 0.64 um apart
+# a row of single fingers, neighbouring strips 0.64 um apart
 proc fingers {type x y w l names} {
     set pitch [expr {$l + 1.22}]
     set count [llength $names]
@@ -215,10 +215,12 @@ set quadplan {
     {dummy m2 m1 dummy}
 }
 set offset(src_a) 1.52
-set offset(d) 0.6
-set offset(vss) 0
-set offset(dn) -0.6
+set offset(da) 0.6
+set offset(db) -0.6
 set offset(src_b) -1.52
+set quadring {17.5 5.6 42.86 57.86}
+set quadwest [expr {[lindex $quadring 0] + 0.18}]
+set quadeast [expr {[lindex $quadring 2] - 0.18}]
 set count(m1) 0
 set count(m2) 0
 set dummies 0
@@ -233,13 +235,13 @@ foreach y $quadrows kinds $quadplan r {0 1} {
             dummy { dummy $name $y }
             m1 {
                 gate $name 1
-                drop $name 0 [expr {$y + $offset(d)}]
+                drop $name 0 [expr {$y + $offset(da)}]
                 drop $name 1 [expr {$y + $offset(src_a)}]
                 set m1 $name
             }
             m2 {
                 gate $name -1
-                drop $name 0 [expr {$y + $offset(dn)}]
+                drop $name 0 [expr {$y + $offset(db)}]
                 drop $name 1 [expr {$y + $offset(src_b)}]
                 set m2 $name
             }
@@ -251,13 +253,13 @@ foreach y $quadrows kinds $quadplan r {0 1} {
     track [bar $m2 -1] [centre $m2] $column(inn)
     up $column(inp) [bar $m1 1]
     up $column(inn) [bar $m2 -1]
-    track [expr {$y + $offset(d)}] $column(da) [strip $m1 0]
-    track [expr {$y + $offset(dn)}] [strip $m2 0] $column(db)
-    up $column(da) [expr {$y + $offset(d)}]
-    up $column(db) [expr {$y + $offset(dn)}]
-    track $y 17.68 [strip $first 1]
-    track $y [strip $last 1] 42.68
-    foreach x {17.68 42.68} { via {via1 via2} $x $y 0.4 }
+    track [expr {$y + $offset(da)}] $column(da) [strip $m1 0]
+    track [expr {$y + $offset(db)}] [strip $m2 0] $column(db)
+    up $column(da) [expr {$y + $offset(da)}]
+    up $column(db) [expr {$y + $offset(db)}]
+    track $y $quadwest [strip $first 1]
+    track $y [strip $last 1] $quadeast
+    foreach x [list $quadwest $quadeast] { via {via1 via2} $x $y 0.4 }
     if {$r == 1} {
         track [expr {$y + $offset(src_a)}] 11.0 [strip $m1 1]
         track [expr {$y + $offset(src_b)}] [strip $m2 1] $column(src_b)
@@ -269,7 +271,7 @@ set quadbottom [bar xm2_1 -1]
 set quadtop [bar xm1_2 1]
 riser $column(inp) [bar xm1_1 1] $quadtop
 riser $column(inn) $quadbottom [bar xm2_2 -1]
-ptap_ring 17.5 5.6 42.86 57.86
+ptap_ring {*}$quadring
 
 # degeneration strip between the two sources, its ends level with the quad's source tracks
 set dy [expr {([lindex $quadrows 0] + [lindex $quadrows 1]) / 2.0}]
@@ -334,8 +336,8 @@ track $tail_bar $column(tail_gate) [tcl::mathfunc::max {*}$reach(tail_gate)]
 up $column(tail_gate) $tail_bar
 riser $column(src_a) [expr {$ty + $offset(src_a)}] 84.5
 riser $column(src_b) [expr {$ty + $offset(src_b)}] 84.5
-riser $column(da) [expr {$ty + $offset(d)}] 84.5
-riser $column(db) [expr {$ty + $offset(dn)}] 84.5
+riser $column(da) [expr {$ty + $offset(da)}] 84.5
+riser $column(db) [expr {$ty + $offset(db)}] 84.5
 
 # cross-mirror cascode bias: replica diode, vcq sink, and the nmos enable clamps
 set xy 37.2
@@ -377,8 +379,8 @@ up $column(vcx) [bar xcx_rep 1]
 track $slot(vss) 60.68 [expr {[strip xoff_vcx 1] + 0.6}]
 via {via1 via2} 60.68 $slot(vss) 0.4
 
-# cross mirrors: one row of single fingers, na gates on the top bars and nb gates on the bottom bars; each
-# diode sits beside its copy, and every pair mirrors about the row's middle, so that all four share a centroid
+# cross mirrors: one row of single fingers, na and nb gates in turn, on the top and bottom bars; each device's
+# two fingers mirror about the row's middle, so that all four share one centroid; a dummy at each end
 set my 47.6
 set mirrorplan {dummy n1d n2d n1a n2b n2b n1a n2d n1d dummy}
 set mirrordrain {n1d z1 n1a z1a n2d z2 n2b z2b}
@@ -414,8 +416,8 @@ track $nb_bar [tcl::mathfunc::min {*}$reach(nb)] [tcl::mathfunc::max {*}$reach(n
 up $column(na) $na_bar
 up $column(nb) $nb_bar
 
-# cross-mirror cascodes: sixteen 5 um fingers, each cascode's four placed as two pairs that mirror about the
-# row's middle, so that all four share a centroid; vcx on the top bars, the dummies' vss on the bottom bars
+# cross-mirror cascodes: sixteen 5 um fingers, a and b in turn, each cascode's four as two pairs that mirror
+# about the row's middle; vcx on the top bars, the dummies' vss on the bottom bars
 set cy 55.0
 set cascodeplan {dummy c1 c2 c1a c2b c1 c2 c1a c2b c2b c1a c2 c1 c2b c1a c2 c1 dummy}
 set cascodedrain {c1 na c1a qa c2 nb c2b qb}
@@ -655,11 +657,6 @@ name vbp metal3 100.0 $vbp_line
 foreach net {src_a da db src_b y1n y2n tail_gate na nb vcq rep vcx} {
     name $net metal4 $column($net) 70.0
 }
-name src_a metal4 $column(src_a) 30.0
-name src_b metal4 $column(src_b) 30.0
-name tail_gate metal4 $column(tail_gate) 33.0
-name vcq metal4 $column(vcq) 50.0
-name vcx metal4 $column(vcx) 50.0
 foreach net {z1 z1a z2 z2b} { name $net metal4 $column($net) 52.0 }
 name cxs metal4 $column(cxs) 25.0
 
