@@ -143,7 +143,7 @@ proc ntie {x0 x1 y} {
 
 # outline: the substrate ring's left, bottom and top edges, and the devices' left edge
 set ring_left 0.0
-set ring_bottom -32.5
+set ring_bottom -34.6
 set ring_top 64.5
 set left 14.0
 
@@ -216,15 +216,17 @@ foreach y {-9.9 -2.5 9.9} {
     ptie $left [expr {$cx + 53.05}] $y
 }
 
-# gain cell enable: the ready detector (a dac unit replica against a long pmos from vbp) and the enc and encb
-# gates, with the pmos devices in a well of their own on vdd
-set y -26.2
-band $y 1.62 {vbu ready enb enc en vbp} {ready vdd enc vss encmid encb}
+# gain cell enable: the ready detector (a dac unit replica against a long pmos from vbp, each under a cascode
+# at the rated length) and the enc and encb gates, with the pmos devices in a well of their own on vdd
+set y -27.3
+band $y 1.62 {vbu ready enb enc en vbp vcu vcp} {rdymid vdd vss ready enc encmid encb rdytop}
 set x [expr {$left + 10.61}]
 device xrdyunit sg13_hv_nmos $x $y 2.5 20
-finger xrdyunit {vbu 1} {ready -1} {vss -1}
+finger xrdyunit {vbu 1} {rdymid -1} {vss -1}
 set x [expr {$x + 10.61 + 2.5 + 0.91}]
 foreach {name width gate drain source} {
+    xrdycas 1 vcu ready rdymid
+    xoffrdymid 1 enb rdymid vss
     xencn1 1 ready enc vss
     xencn2 1 enb enc vss
     xoffencmid 0.5 enb encmid vss
@@ -237,9 +239,11 @@ foreach {name width gate drain source} {
 set well [expr {$x - 1.82 + 0.91 + 2.5}]
 set x [expr {$well + 1.5 + 8.11}]
 device xrdysrc sg13_hv_pmos $x $y 1 15
-finger xrdysrc {vbp 1} {ready -1} {vdd -1}
+finger xrdysrc {vbp 1} {rdytop -1} {vdd -1}
 set x [expr {$x + 8.11 + 2.5 + 0.86}]
 foreach {name width gate drain source} {
+    xrdypcas 1 vcp ready rdytop
+    xoffrdytop 1 en rdytop vdd
     xoffrdy 1 en ready vdd
     xencp1 2 enb encmid vdd
     xencp2 2 ready enc encmid
