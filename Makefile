@@ -68,7 +68,7 @@ records: generated layout
 SPEC ?= build/signoff/seigm/spec
 datasheet:
 	test -n "$(RUN)" || { echo "name the run: make datasheet RUN='...'"; exit 1; }
-	$(PYTHON) doc/plots.py $(SPEC) --gds build/gds/seigm_core.gds --out doc/plots --run "$(RUN)"
+	$(PYTHON) doc/plots.py $(SPEC) --gds $(GDS) --out doc/plots --run "$(RUN)"
 	$(PYTHON) doc/characteristics.py $(SPEC) --run "$(RUN)" -o doc/characteristics.rst
 	$(PYTHON) doc/model_table.py $(SPEC) --run "$(RUN)" -o doc/model.rst
 	$(PYTHON) doc/budget.py $(SPEC) --run "$(RUN)" -o doc/budget.rst

@@ -17,7 +17,7 @@ from measure.table import MeasureError, read_table  # noqa: E402
 
 LIMITS = ROOT / "signoff" / "seigm.limits.toml"
 LAYER_PROPERTIES = "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
-PLOTS = ["gm_code", "gm_deviation", "ac", "thd_model", "core_layout"]
+PLOTS = ["gm_code", "gm_deviation", "ac", "thd_model", "layout"]
 SAMPLE_FOLDER = re.compile(r"_sample_\d+$")
 SIZE = (6, 3.5)
 DPI = 100
@@ -152,23 +152,26 @@ def load_thd(spec_folders):
     return curves, row_limit("thd_model", "max")
 
 
-def load_layout(gds):
+def load_layout(files):
+    """Each drawn cell's GDS with its name and box, and the kit's layer properties."""
     import klayout.db
 
-    gds = Path(gds)
-    if not gds.is_file():
-        raise PlotError(f"{gds}: no such file (make layout builds it)")
     if not os.environ.get("PDK_ROOT"):
         raise PlotError("PDK_ROOT is not set, so the kit's layer properties cannot be found")
     properties = Path(os.environ["PDK_ROOT"]) / LAYER_PROPERTIES
     if not properties.is_file():
         raise PlotError(f"{properties}: no such file")
-    layout = klayout.db.Layout()
-    layout.read(str(gds))
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise PlotError(f"{gds}: {len(tops)} top cells, expected one")
-    return gds, properties, tops[0].name, tops[0].dbbox()
+    cells = []
+    for gds in map(Path, files):
+        if not gds.is_file():
+            raise PlotError(f"{gds}: no such file (make layout builds it)")
+        layout = klayout.db.Layout()
+        layout.read(str(gds))
+        tops = layout.top_cells()
+        if len(tops) != 1:
+            raise PlotError(f"{gds}: {len(tops)} top cells, expected one")
+        cells.append((gds, tops[0].name, tops[0].dbbox()))
+    return properties, cells
 
 
 # figures
@@ -257,10 +260,10 @@ def draw_thd_model(plt, data, run, path):
     finish(plt, figure, path)
 
 
-def draw_core_layout(plt, layout, run, path):
+def render(gds, properties, box, folder):
+    """The cell as the kit's layer colours show it, 3 pixels a micrometre, with a 2 um margin."""
     import klayout.lay
 
-    gds, properties, name, box = layout
     view = klayout.lay.LayoutView()
     for key, value in (("background-color", "#ffffff"), ("text-visible", "false"), ("grid-visible", "false"),
                        ("grid-show-ruler", "false"), ("cell-box-visible", "false")):
@@ -268,26 +271,37 @@ def draw_core_layout(plt, layout, run, path):
     view.load_layout(str(gds))
     view.load_layer_props(str(properties))
     view.max_hier()
-
-    # render at 3 pixels a micrometre and let matplotlib scale the picture into its axes
     frame = box.enlarged(2, 2)
-    width, height = round(frame.width() * 3), round(frame.height() * 3)
-    with tempfile.TemporaryDirectory() as folder:
-        picture = Path(folder) / "core.png"
-        view.save_image_with_options(str(picture), width, height, 0, 2, 0, frame, False)
-        image = plt.imread(picture)
+    picture = Path(folder) / f"{Path(gds).stem}.png"
+    view.save_image_with_options(str(picture), round(frame.width() * 3), round(frame.height() * 3), 0, 2, 0,
+                                 frame, False)
+    return frame, picture
 
-    figure, axes = new_figure(plt, run)
-    axes.imshow(image, extent=(frame.left, frame.right, frame.bottom, frame.top), interpolation="antialiased")
-    style(axes, "x (µm)", "y (µm)", f"{name} as drawn, {box.width():.1f} µm × {box.height():.1f} µm")
-    axes.grid(False)
+
+def draw_layout(plt, layout, run, path):
+    properties, cells = layout
+    widths = [box.width() + 4 for _, _, box in cells]
+    figure, axes = plt.subplots(1, len(cells), figsize=SIZE, dpi=DPI, sharey=True, squeeze=False,
+                                gridspec_kw={"width_ratios": widths})
+    figure.text(0.01, 0.01, run, fontsize=6, color="0.4", ha="left", va="bottom")
+    top = max(box.height() for _, _, box in cells) + 4
+    with tempfile.TemporaryDirectory() as folder:
+        for axis, (gds, name, box) in zip(axes[0], cells):
+            frame, picture = render(gds, properties, box, folder)
+            # every cell is moved to its own origin, so that one scale serves all
+            axis.imshow(plt.imread(picture), extent=(0, frame.width(), 0, frame.height()),
+                        interpolation="antialiased")
+            axis.set_xlim(0, frame.width())
+            axis.set_ylim(0, top)
+            style(axis, "µm", "µm" if axis is axes[0][0] else "", f"{name}\n{box.width():.0f} × {box.height():.0f} µm")
+            axis.grid(False)
     finish(plt, figure, path)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="datasheet curves from signoff spec folders")
     parser.add_argument("spec", nargs="+", help="signoff spec folder, with BENCH/CORNER run folders")
-    parser.add_argument("--gds", default="build/gds/seigm_core.gds")
+    parser.add_argument("--gds", nargs="+", default=["build/gds/seigm_core.gds"], help="the drawn cells, in order")
     parser.add_argument("--out", required=True, help="folder for the PNG files")
     parser.add_argument("--run", required=True, help="words naming the run, printed on every figure")
     parser.add_argument("--only", help=f"comma-separated plots, from {','.join(PLOTS)}")
@@ -304,14 +318,14 @@ def main(argv=None):
         "gm_deviation": lambda: load_gm(args.spec),
         "ac": lambda: load_ac(args.spec),
         "thd_model": lambda: load_thd(args.spec),
-        "core_layout": lambda: load_layout(args.gds),
+        "layout": lambda: load_layout(args.gds),
     }
     drawers = {
         "gm_code": draw_gm_code,
         "gm_deviation": draw_gm_deviation,
         "ac": draw_ac,
         "thd_model": draw_thd_model,
-        "core_layout": draw_core_layout,
+        "layout": draw_layout,
     }
     for spec in args.spec:
         if not Path(spec).is_dir():
