@@ -157,7 +157,7 @@ alter ven dc = 0
 op
 let off = -i(vixa)*1e9
 echo "ixa_off_na = $&off"
-show all : vds vdss vgs vsb > dac_off.txt
+show all : vds vdss vgs vsb l > dac_off.txt
 .endc
 
 .end
