@@ -200,6 +200,92 @@ Resistors without EXTBlock
    Magic writes rppd without the EXTBlock layer, and without it the extraction takes the body for plain
    poly. layout/extblock.py adds EXTBlock over every PolyRes shape of the written GDS.
 
+Tap rings without a path to vss
+   The tap rings around the pedestal sinks and the output mirrors of the first drawn gain cell had contacts
+   but no metal to vss, so 30 NMOS had no working substrate tie within 20 µm (LU.b). The own rules script
+   counted any contacted tap as a tie and read 0, and LVS cannot see it because the substrate is one net.
+   Every ring is now strapped to vss, and layout/rules.py counts a tie only where its metal reaches the vss
+   port, on nets that KLayout traces with diffusion split at every gate (14 N+ areas out of reach on the old
+   cell, 0 now). The planted fault drop_tie_strap removes one strap and must be caught.
+
+Wells on different nets 0.98 µm apart
+   The copy cascodes' wells (copy_a, copy_b) sat 0.98 µm from the wells of the cross-path clamps (vdd),
+   against NW.b1's 1.8 µm. The kit's deck passed them because it traces nets through whole Activ polygons, so
+   a chain of transistors made the two wells one net. The wells are now 1.88 µm apart or more, and
+   layout/rules.py measures NW.b1 with diffusion split at the gate.
+
+Output mirrors and pedestal sinks off centre
+   The sum diodes sat 4.72 µm apart, the cross copies 14.16 µm, each copy 2.4 to 4.7 µm off its diode, the
+   pedestal sinks 8.86 µm, and the resistor strips were not in the order the script's comment gave. Every
+   matched set is now common-centroid and declared in layout/matching/seigm_core.toml, where rules.py
+   measures 0.0000 µm for each. Groups of odd count cannot share a centre in two rows, so the pedestal sinks
+   went from 7 to 14 fingers and the replica from 2 to 4, the sum diodes and cross copies to two fingers, and
+   the direct copies to four, each at the same total width.
+
+Unequal wiring of the two squarers
+   The copy_a and copy_b riser banks were in different orders, so copy_a coupled 37.7 fF to stack_gate and
+   copy_b 25.3 fF, and the pedestal sources carried 87 and 107 fF. The wiring of the two squarers and the two
+   sinks is now mirror-symmetric, with vdd between the A and B risers, and the core bench prints every pair
+   (cap_match 3.4 % at the worst, sum_a and sum_b to stack_gate). The first symmetric cut ran A and B risers
+   side by side, which coupled 45.7 fF from sum_a to sum_b and took pole_sum to 23.9 MHz and the bandwidth
+   to 12.67 MHz; sum joins in metal5 and 0.2 µm lines brought them back to 25.2 and 13.3 MHz.
+
+Box with no devices in it
+   44 % of the 25,892 µm² box held no device, most of it one 7,100 µm² block beside the loop array. The
+   resistors now run along x below the pedestal sinks, and the cell is 17,728 µm².
+
+No dummies around the loop array
+   The 4 × 4 loop array has no ring of dummy units, and none was added. Each unit sits alone in its own
+   well and guard ring, so every gate sees the same surroundings within 3 µm, and every loop device of A and
+   B lies on the array's outer ring, so an edge effect is common to both squarers. A ring would cost about
+   2,900 µm².
+
+Drawn input pair
+----------------
+
+Diode node pole below its budget
+   With the pair drawn, the pole of the PMOS diode nodes da and db fell from 38.2 to 37.0 MHz at ss_hot
+   against the 38 MHz stretch row. The 20 fF wire load of the schematic was low: da carries about 14 fF of
+   its own wiring, and Magic's extraction counts each gate's whole area against its well. Moving risers
+   would save about 2 fF. The bandwidth row holds, and the stretch row is listed as pending.
+
+Clamps with metal2 strips
+   The generator's metal2 strips of a 1 µm clamp end 0.145 µm from its gate bar (M2.b). The pair's clamps
+   keep their strips on metal1, each with a via stack of its own.
+
+Drawn DAC
+---------
+
+Gate bars joined on single fingers
+   The core's conn_gates setting, copied onto single-finger devices, stretched the gate bar over the strip
+   centres and gave 330 M2.b errors. Only devices with several fingers join their gates.
+
+Tap ends and well enclosure
+   Magic draws an n-tap's end contacts 0.02 µm from its ends (Cnt.c). Carrying the diffusion 0.2 µm further
+   then broke NW.e1, so the taps were also shortened.
+
+DAC bench on the drawn DAC
+   The DAC bench read its devices by schematic name, which the extraction renumbers, so its runs were voided
+   once signoff/seigm.toml simulated the drawn DAC, and the model bench, which composes the same deck itself,
+   stopped at the probe of a unit's inner node. The bench now writes device listings and measure.stress takes
+   the margin of the DAC's devices drawn longer than the rated lengths, which leaves out its switches and
+   logic, and the model bench writes probes into a flat cell as signoff does (xunita5_0.mid becomes
+   xunita5_0_mid). The margin now covers the DAC's own devices; the bias block's are the bias bench's.
+
+Drawn bias
+----------
+
+Resistor bodies under the KLU solver
+   With the bias drawn, the gmcode transient stopped at ss_cold with "timestep too small" at node iref. The
+   extraction leaves each rppd body a node that only capacitors hold, and tracks drawn over the bodies
+   coupled those nodes to other nets; the default solver ran the same netlist in six times the time. No metal
+   crosses a resistor body now. The nodes remain, and a pending row records it.
+
+Split references
+   The bias block's references are two fingers each, so that the layout can interdigitate them, while the
+   units they feed in the other blocks are single fingers. The split leaves about 0.4 % (NMOS) and 1 % (PMOS)
+   of systematic ratio error, common to every unit of a kind.
+
 Benches and measurement
 -----------------------
 
