@@ -12,7 +12,7 @@ COLUMNS = ["row", "where", "value", "unit", "netlist"]
 WHERE = re.compile(r"^(?P<corner>\w+)(?: sample (?P<sample>\d+)|, (?P<statistic>\S+) of (?P<count>\d+) samples)?$")
 EXTRACTED = re.compile(r"^\*\s*(\S+), extracted\b", re.MULTILINE)
 MODEL_ROWS = {"model_agreement", "thd_model"}
-COMMAND_SOURCES = {"rules": "drawn core"}
+COMMAND_SOURCES = {"rules": "drawn cells"}
 KIND_COLUMN = {"tt": "typ", "ss": "min", "ff": "max"}
 UNITS = {"uS": "µS", "um2": "µm²", "code steps": "steps"}
 
@@ -160,17 +160,26 @@ def geometry(spec, cells):
     return figure_bench.startswith("$") or figure_bench in cells
 
 
+def netlist_kind(extracted, cells):
+    """'extracted' where every listed cell was extracted, else the extracted ones by name, or 'schematic'."""
+    if not extracted:
+        return "schematic"
+    if cells and all(cell in extracted for cell in cells):
+        return "extracted"
+    return "extracted " + ", ".join([cell for cell in cells if cell in extracted] or extracted)
+
+
 def source(name, spec, entries, benches, cells):
     figure_bench = spec["figure"].split(".", 1)[0]
     if name in MODEL_ROWS or figure_bench == "model":
         return "model"
     if geometry(spec, cells):
-        return "drawn core"
+        return "drawn cells"
     kinds = set()
     for entry in entries:
         netlist = entry["netlist"]
         if netlist == "layout":
-            kinds.add("extracted core")
+            kinds.add("extracted")
         elif netlist == "configured" and figure_bench in COMMAND_SOURCES:
             kinds.add(COMMAND_SOURCES[figure_bench])
         elif netlist == "schematic" and figure_bench in benches:
@@ -182,7 +191,7 @@ def source(name, spec, entries, benches, cells):
                 listing = run / "cells.spice"
                 if not listing.is_file():
                     raise CharacteristicsError(f"row {name}: {listing} is missing, so its netlist is unknown")
-                kinds.add("extracted core" if EXTRACTED.search(listing.read_text()) else "schematic")
+                kinds.add(netlist_kind(EXTRACTED.findall(listing.read_text()), cells))
         else:
             raise CharacteristicsError(f"row {name}: no source is known for netlist {netlist!r} of {spec['figure']}")
     if len(kinds) != 1:

@@ -63,7 +63,7 @@ def test_good_case(tmp_path):
     linearity = cells(rows, "linearity")
     assert (linearity["min"], linearity["typ"], linearity["max"]) == ("0.8", "0.9", "1.2")
     assert "worst of 3 mismatch samples at each corner" in linearity["conditions"]
-    assert linearity["source"] == "extracted core"
+    assert linearity["source"] == "extracted"
 
     ratio = cells(rows, "ratio")
     assert (ratio["min"], ratio["typ"], ratio["max"]) == ("45", "50", "52")
@@ -72,7 +72,7 @@ def test_good_case(tmp_path):
     bandwidth = cells(rows, "bandwidth")
     assert (bandwidth["min"], bandwidth["typ"], bandwidth["max"]) == ("13.46", "", "")
     assert "ss\\_hot (3.0 V, 125 °C) only" in bandwidth["conditions"]
-    assert bandwidth["source"] == "extracted core"
+    assert bandwidth["source"] == "extracted seigm_core"
 
     offset = cells(rows, "offset")
     assert (offset["min"], offset["typ"], offset["max"]) == ("−9", "−1", "7")
@@ -89,12 +89,12 @@ def test_good_case(tmp_path):
 
     area = cells(rows, "area")
     assert (area["min"], area["typ"], area["max"]) == ("", "25892", "")
-    assert (area["unit"], area["limit"], area["source"]) == ("µm²", "reported", "drawn core")
+    assert (area["unit"], area["limit"], area["source"]) == ("µm²", "reported", "drawn cells")
 
     mismatch = cells(rows, "ratio_mismatch")
     assert mismatch["typ"] == "35"
     assert cells(rows, "intercept")["limit"] == "−0.95 to −0.65"
-    assert cells(rows, "tie_reach")["source"] == "drawn core"
+    assert cells(rows, "tie_reach")["source"] == "drawn cells"
     assert text.index("``thd_model``") < text.index("Own rows") < text.index("``ratio_mismatch``")
 
 
@@ -150,6 +150,21 @@ def test_unit_that_differs_from_the_configuration_fails(tmp_path, capsys):
 def test_worst_of_a_window_is_nearest_an_edge(values):
     spec = {"name": "intercept", "min": -0.95, "max": -0.65}
     assert characteristics.worst(values, spec) == -0.66
+
+
+@pytest.mark.parametrize("extracted, kind", [
+    ([], "schematic"),
+    (["seigm_core"], "extracted seigm_core"),
+    (["seigm_dac", "seigm_core"], "extracted seigm_dac, seigm_core"),
+    (["seigm_core", "seigm_dac", "seigm_pair", "seigm_bias"], "extracted"),
+])
+def test_netlist_kind(extracted, kind):
+    cells = ["seigm_bias", "seigm_pair", "seigm_dac", "seigm_core"]
+    assert characteristics.netlist_kind(extracted, cells) == kind
+
+
+def test_netlist_kind_without_a_cell_list():
+    assert characteristics.netlist_kind(["seigm_core"], []) == "extracted seigm_core"
 
 
 def test_every_project_row_has_words():
