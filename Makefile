@@ -51,11 +51,12 @@ build/gds/%.gds: layout/%.tcl layout/extblock.py | $(VENV)/installed
 
 test: pytest signoff
 
-# both configurations run even when the first fails, and either failure fails the target
+# every configuration runs even when one fails, and any failure fails the target
+CONFIGS := signoff/seigm_core.toml signoff/seigm_pair.toml signoff/seigm_dac.toml signoff/seigm_bias.toml $(CONFIG)
+
 signoff: generated layout
 	status=0; \
-	signoff run signoff/seigm_core.toml || status=1; \
-	signoff run $(CONFIG) || status=1; \
+	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	exit $$status
 
 # the model's long records at every corner: Gm over all 64 codes and THD against code and amplitude,
