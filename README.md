@@ -113,19 +113,23 @@ supply, temperature and passive ranges are recorded in doc/crossings.rst, and th
 ## Set-up
 
 The project needs signoff (the sign-off command installed on this machine), ngspice 45, Magic, Verilator 5,
-the IHP SG13G2 kit under `$PDK_ROOT` and Python 3. `make test` installs pytest, NumPy, klayout and
-matplotlib from PyPI.
+the IHP SG13G2 kit under `$PDK_ROOT` and Python 3 with its venv module (Debian's python3-venv, which
+`.ci/run` installs where it is missing). make builds a virtual environment under build/venv, installs
+pytest, NumPy, klayout and matplotlib into it from PyPI, and runs every Python step from it, signoff's post
+scripts included.
 
 ```
-make          # the whole channel at the typical corner, with its results table
-make test     # the tests, the drawn core from its script, then signoff run on both configurations
+make          # the drawn cells, then the whole channel at the typical corner, with its results table
+make test     # the tests, then signoff run on each drawn leaf and on the whole channel
 ```
 
 `signoff run` ends with its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 failed is listed in `signoff/pending`, which also holds every part of the specification not built yet.
-`.ci/run` runs `make test` and prints that list. `signoff/seigm_core.toml` judges the drawn gain cell alone
-(DRC, LVS, extraction and its bandwidth with the other blocks as schematics), and `signoff/seigm.toml` every
-row of the specification, with the extracted core in every bench.
+`.ci/run` runs `make`, then `make test`, and prints that list. Each drawn leaf has a configuration of its
+own, which judges its DRC, LVS and extraction and one row on the whole channel with the other blocks as
+schematics: `signoff/seigm_core.toml` (bandwidth), `signoff/seigm_pair.toml` (offset),
+`signoff/seigm_dac.toml` (linearity) and `signoff/seigm_bias.toml` (full-scale Gm). `signoff/seigm.toml`
+judges every row of the specification with all four leaves extracted in every bench.
 
 `make crossings` runs each block's bench at the crossings of the supply, temperature and passive ranges,
 outside CI. Its results are in doc/crossings.rst. `make records` runs the model bench at every corner and
@@ -145,13 +149,14 @@ view other than the real-number model.
 |---|---|
 | cells/ | one subcircuit a block: seigm_bias, seigm_pair, seigm_dac, seigm_core, and the top cell seigm |
 | cells/seigm_dac.py | writes cells/seigm_dac.spice, whose drivers, switches and unit sinks repeat by bit |
-| benches/ | ngspice decks: channel, gmcode, g0, chord, thd16, thd63, ac, poles, offset, power, cmrr, and the block benches pair, core, dac, bias |
+| benches/ | ngspice decks: channel, gmcode, g0, chord, thd16, thd63, ac, poles, offset, power, cmrr, wake, and the block benches pair, core, dac, bias |
 | model/ | the real-number model seigm.sv and its Verilator testbench, params.py (parameters from the block benches) and bench.py (the model bench) |
-| measure/ | Gm against code, harmonic analysis, device stress and operating-point fallbacks, run after the decks |
-| layout/seigm_core.tcl | the Magic script that draws the gain cell from the kit's device generators |
+| measure/ | Gm against code, harmonic analysis, device stress, capacitance match, settling after enable and operating-point fallbacks, run after the decks |
+| layout/NAME.tcl | the Magic script that draws each leaf from the kit's device generators |
+| layout/matching/NAME.toml | each drawn leaf's matched sets, whose centroids layout/rules.py measures |
 | layout/extblock.py | adds the EXTBlock layer over the resistors of the GDS that Magic writes |
-| layout/rules.py | own measurement of LU.b and the wide-metal spacing rules on the GDS |
+| layout/rules.py | own measurement on the GDS of LU.b, NW.b1, the wide-metal spacings and the matched sets' centroids |
 | tests/ | tests of measure/, model/, doc/ scripts and layout/rules.py, own inputs in tests/cases, planted faults in tests/faults |
-| signoff/ | both configurations, the locked limits and the pending list |
+| signoff/ | the configurations of the whole channel and of each drawn leaf, the locked limits and the pending list |
 | crossings/ | the configuration of `make crossings` |
 | doc/ | datasheet with its curves (doc/plots) and generated tables, the scripts that write them, design review, design failures and crossings |
