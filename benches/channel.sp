@@ -29,6 +29,9 @@ echo "8 260e-6" >> windows.dat
 destroy all
 
 * device voltages at the 150 mV peaks and with enable low
+* the operating points use the default solver, because KLU lost the disabled one at the cold corners once
+* every block was drawn, where gmin stepping with the default solver converges
+option sparse
 alter vip dc = 0.075
 op
 show all : vds vdss vgs l > devices_pos.txt
