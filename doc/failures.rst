@@ -289,6 +289,13 @@ Split references
 Benches and measurement
 -----------------------
 
+Disabled operating point lost by KLU
+   With all four blocks drawn, the operating point with enable low needed ngspice's transient fallback at
+   ss_cold and ff_cold (row off_op), although each drawn block alone, and the schematics, converged by gmin
+   stepping. KLU reported singular matrices at nodes of the vcp resistor chain and inside PSP devices; the
+   default solver converged on the same netlist. The channel bench now switches to the default solver for
+   its operating points after the transient.
+
 Set-up on a system Python
    ``make test`` installed its Python packages with pip into whatever python3 came first on PATH, which on a
    fresh Debian machine refuses pip installs (PEP 668). make now builds a virtual environment under
