@@ -126,6 +126,12 @@ rect metal2 -8.99 1.6 -8.79 2.75
 rect metal2 -8.01 0 -7.81 2.75
 via via2 -7.91 0
 via via2 10.19 0
+
+# dummy unit: the source alone, which is what sets a unit's current and needs the same surroundings at the
+# array's edge; a cascode and clamp in every dummy would add 100 devices to every simulation of the channel
+load seigm_dac_dummy
+device xsource sg13_hv_nmos 0 0 2.5 20 1 -1
+via via2 10.19 0
 load seigm_dac
 
 # unit array: every active unit, both sides and the tracking and keep units, in 11 columns by 12 rows with one
@@ -232,13 +238,15 @@ for {set r 0} {$r < $rows} {incr r} {
             set net ""
         }
         box 0 0 0 0
-        getcell seigm_dac_unit child 0 0 parent ${x}um ${y}um
-        identify $unit
         if {$net eq ""} {
-            # dummy: its devices shorted, and tied to vss through the unit's own source strips
-            foreach name {xsource xcascode xoffmid} { short $name $x $y }
+            # dummy: its source shorted and tied to vss through its own source strip
+            getcell seigm_dac_dummy child 0 0 parent ${x}um ${y}um
+            identify $unit
+            short xsource $x $y
             continue
         }
+        getcell seigm_dac_unit child 0 0 parent ${x}um ${y}um
+        identify $unit
         via via2 [expr {$x + 8.0}] [expr {$y - 1.47}]
         via via2 [expr {$x - 10.88}] [expr {$y + 3.97}]
         via via2 [expr {$x - 8.4}] [expr {$y + 3.22}]
