@@ -12,11 +12,11 @@ vip inp_src cmi dc 0.025
 
 * the edge at 1 us, which measure.wake takes as its default
 ven en_src 0 pwl(0 0 1u 0 1.01u {hi})
-.options method=gear reltol=1e-4 abstol=1e-13 klu
+.options method=gear reltol=1e-4 abstol=1e-13
 
 .control
 save i(vloadp) i(vloadn)
-tran 2n 10u 0 2n
+tran 2n 10u 0 10n
 let id = (i(vloadp) - i(vloadn))/2
 linearize id
 set wr_singlescale
