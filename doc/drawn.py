@@ -1,0 +1,98 @@
+import argparse
+import json
+import math
+import sys
+from pathlib import Path
+
+# signoff's area and the box read here come from the same GDS; more than this apart means another layout
+AREA_TOLERANCE = 1e-3
+
+
+class DrawnError(Exception):
+    pass
+
+
+def read_areas(path):
+    """CELL.area_um2 figures of a signoff report, by cell."""
+    path = Path(path)
+    if not path.is_file():
+        raise DrawnError(f"{path}: no such file")
+    try:
+        figures = json.loads(path.read_text())["figures"]
+    except (json.JSONDecodeError, KeyError, TypeError) as error:
+        raise DrawnError(f"{path}: no figures in the report ({error})")
+    areas = {}
+    for name, value in figures.items():
+        cell, _, figure = name.rpartition(".")
+        if figure != "area_um2":
+            continue
+        if not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise DrawnError(f"{path}: {name} is not a number: {value!r}")
+        areas[cell] = float(value)
+    return areas
+
+
+def read_box(path):
+    import klayout.db
+
+    path = Path(path)
+    if not path.is_file():
+        raise DrawnError(f"{path}: no such file")
+    layout = klayout.db.Layout()
+    layout.read(str(path))
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        raise DrawnError(f"{path}: {len(tops)} top cells, expected one")
+    box = tops[0].dbbox()
+    if box.empty():
+        raise DrawnError(f"{path}: {tops[0].name} is empty")
+    return tops[0].name, box.width(), box.height()
+
+
+def table(report, files, run):
+    areas = read_areas(report)
+    rows = []
+    for path in files:
+        name, width, height = read_box(path)
+        if name not in areas:
+            raise DrawnError(f"{report}: no {name}.area_um2")
+        if abs(areas[name] - width * height) > AREA_TOLERANCE * areas[name]:
+            raise DrawnError(f"{path}: box of {width * height:.1f} um2, the report gives {areas[name]:.1f} um2")
+        rows.append((name, width, height, areas[name]))
+
+    lines = [
+        f".. written by doc/drawn.py from the GDS files and signoff's LVS area figures of {run}",
+        "",
+        ".. list-table:: Drawn cells, bounding boxes",
+        "   :header-rows: 1",
+        "",
+        "   * - Cell",
+        "     - Width (µm)",
+        "     - Height (µm)",
+        "     - Area (µm²)",
+    ]
+    for name, width, height, area in rows:
+        lines += [f"   * - {name}", f"     - {width:.1f}", f"     - {height:.1f}", f"     - {area:,.0f}"]
+    if len(rows) > 1:
+        lines += ["   * - all drawn cells", "     -", "     -", f"     - {sum(row[3] for row in rows):,.0f}"]
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="size and area of each drawn cell from its GDS and a signoff report")
+    parser.add_argument("report", help="signoff's report.json of the run")
+    parser.add_argument("gds", nargs="+", help="the drawn cells, in order")
+    parser.add_argument("--run", required=True, help="words naming the run")
+    parser.add_argument("-o", "--out", required=True)
+    args = parser.parse_args(argv)
+    try:
+        text = table(args.report, args.gds, args.run)
+    except DrawnError as error:
+        print(f"drawn: {error}", file=sys.stderr)
+        return 1
+    Path(args.out).write_text(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
