@@ -65,16 +65,17 @@ CORNERS := tt,ss_hot,ss_cold,ff_cold
 records: generated layout
 	signoff sim $(CONFIG) model --corner $(CORNERS) -j 4
 
-# the datasheet's curves and tables from a whole run's spec folder and report, named by RUN
+# the datasheet's curves and tables from a whole run's spec folder and reports, named by RUN; the drawn
+# cells' areas are in the reports of their own configurations
 SPEC ?= build/signoff/seigm/spec
-REPORT ?= build/signoff/seigm/report.json
+REPORTS ?= $(DRAWN:%=build/signoff/%/report.json)
 datasheet:
 	test -n "$(RUN)" || { echo "name the run: make datasheet RUN='...'"; exit 1; }
 	$(PYTHON) doc/plots.py $(SPEC) --gds $(GDS) --out doc/plots --run "$(RUN)"
 	$(PYTHON) doc/characteristics.py $(SPEC) --run "$(RUN)" -o doc/characteristics.rst
 	$(PYTHON) doc/model_table.py $(SPEC) --run "$(RUN)" -o doc/model.rst
 	$(PYTHON) doc/budget.py $(SPEC) --run "$(RUN)" -o doc/budget.rst
-	$(PYTHON) doc/drawn.py $(REPORT) $(GDS) --run "$(RUN)" -o doc/drawn.rst
+	$(PYTHON) doc/drawn.py $(GDS) --reports $(REPORTS) --run "$(RUN)" -o doc/drawn.rst
 
 # the error budget of the linearity row at ss_hot alone, written to build/budget.rst
 budget: generated layout

@@ -182,7 +182,9 @@ def source(name, spec, entries, benches, cells):
             kinds.add("extracted")
         elif netlist == "configured" and figure_bench in COMMAND_SOURCES:
             kinds.add(COMMAND_SOURCES[figure_bench])
-        elif netlist == "schematic" and figure_bench in benches:
+        # signoff writes "configured" once every listed cell has a layout, so the run's own cell listing
+        # tells what was simulated
+        elif netlist in ("schematic", "configured") and figure_bench in benches:
             runs = run_folders(entry["folder"], figure_bench, entry)
             if not runs:
                 raise CharacteristicsError(

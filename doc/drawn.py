@@ -49,13 +49,18 @@ def read_box(path):
     return tops[0].name, box.width(), box.height()
 
 
-def table(report, files, run):
-    areas = read_areas(report)
+def table(reports, files, run):
+    areas = {}
+    for report in reports:
+        for cell, area in read_areas(report).items():
+            if cell in areas and areas[cell] != area:
+                raise DrawnError(f"{report}: {cell}.area_um2 is {area}, another report gives {areas[cell]}")
+            areas[cell] = area
     rows = []
     for path in files:
         name, width, height = read_box(path)
         if name not in areas:
-            raise DrawnError(f"{report}: no {name}.area_um2")
+            raise DrawnError(f"no report gives {name}.area_um2")
         if abs(areas[name] - width * height) > AREA_TOLERANCE * areas[name]:
             raise DrawnError(f"{path}: box of {width * height:.1f} um2, the report gives {areas[name]:.1f} um2")
         rows.append((name, width, height, areas[name]))
@@ -79,14 +84,14 @@ def table(report, files, run):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="size and area of each drawn cell from its GDS and a signoff report")
-    parser.add_argument("report", help="signoff's report.json of the run")
+    parser = argparse.ArgumentParser(description="size and area of each drawn cell from its GDS and the signoff reports of a run")
     parser.add_argument("gds", nargs="+", help="the drawn cells, in order")
+    parser.add_argument("--reports", nargs="+", required=True, help="signoff's report.json files of the run")
     parser.add_argument("--run", required=True, help="words naming the run")
     parser.add_argument("-o", "--out", required=True)
     args = parser.parse_args(argv)
     try:
-        text = table(args.report, args.gds, args.run)
+        text = table(args.reports, args.gds, args.run)
     except DrawnError as error:
         print(f"drawn: {error}", file=sys.stderr)
         return 1

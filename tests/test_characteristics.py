@@ -98,6 +98,17 @@ def test_good_case(tmp_path):
     assert text.index("``thd_model``") < text.index("Own rows") < text.index("``ratio_mismatch``")
 
 
+def test_configured_netlist_is_read_from_the_run(tmp_path):
+    folder = tmp_path / "spec"
+    shutil.copytree(SPEC, folder)
+    text = (folder / "values.csv").read_text().replace("bandwidth,ss_hot,13.4639,MHz,schematic",
+                                                       "bandwidth,ss_hot,13.4639,MHz,configured")
+    (folder / "values.csv").write_text(text)
+    status, output = run_table(tmp_path, folder)
+    assert status == 0
+    assert cells(table_rows(output.read_text()), "bandwidth")["source"] == "extracted seigm_core"
+
+
 def test_unparsed_value_fails(tmp_path, capsys):
     status, output = run_table(tmp_path, CASES / "unparsed")
     assert status == 1
