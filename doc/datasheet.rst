@@ -6,22 +6,24 @@ seigm is a transconductor for IHP SG13G2 whose transconductance is set by a 6-bi
 interface, where the loop sets its gain by code.
 Gm is linear in code over codes 2 to 63 within 2 % of full scale, from −40 to 125 C and from 3.0 to 3.6 V.
 
-Every figure on this page comes from one run unless its text names another: the whole run of commit 2ec541f
-(.ci/run in a clean clone with an empty HOME, 2026-12-25, 15 min 49 s on 8 cores, SIGNOFF PASS for both
-configurations). Each figure is marked by what was simulated: *extracted core* (the drawn gain cell
-extracted with its wiring capacitance, the bias, pair and DAC as schematics with estimated wire loads),
-*schematic*, or *model* (the real-number model of `Model`_, whose parameters came from the block benches of
-the same run and corner).
+Every figure on this page comes from one run unless its text names another: the whole run of commit 203d969
+(.ci/run in a clean clone with an empty HOME, 2026-12-26, 55 min 0 s on 8 cores, SIGNOFF PASS for all five
+configurations). Each figure is marked by what was simulated. *extracted* means all four drawn cells
+(seigm_bias, seigm_pair, seigm_dac and seigm_core), each extracted with its wiring capacitance, joined by the
+estimated wire loads of the top-level netlist cells/seigm.spice. A block bench holds only its own block and
+the bias, and is marked *extracted* with the names of those two cells. *drawn cells* marks a figure
+measured on the GDS, and *model* one from the real-number model of `Model`_, whose parameters came from the
+block benches of the same run and corner.
 
 Operation
 ---------
 
-A source-coupled NMOS pair turns the input voltage into a current im = gm1·vin. Two PMOS square-law
-current squarers take IX + im and IX − im, where IX is the current of a 6-bit binary DAC. 1:2 output mirrors
-deliver twice the difference of the squarers' outputs to outp and outn, which is IX·im/IY. The input range
-is set by IY and does not move with the code. All currents come from one reference at pin iref, so the
-code law does not depend on IREF. The gain cell follows K. Kaewdang and W. Surakampontorn, "A Novel Widely
-Linear Current-Tunable CMOS Transconductor", ISPACS 2009, Section II.
+An NMOS pair with a resistor between its two sources turns the input voltage into a current im = gm1·vin.
+Two PMOS square-law current squarers take IX + im and IX − im, where IX is the current of a 6-bit binary
+DAC. 1:2 output mirrors deliver twice the difference of the squarers' outputs to outp and outn, which is
+IX·im/IY. The input range is set by IY and does not move with the code. All currents come from one
+reference at pin iref, so the code law does not depend on IREF. The gain cell follows K. Kaewdang and
+W. Surakampontorn, "A Novel Widely Linear Current-Tunable CMOS Transconductor", ISPACS 2009, Section II.
 
 ::
 
@@ -40,9 +42,13 @@ Linear Current-Tunable CMOS Transconductor", ISPACS 2009, Section II.
               +-----------------+                 +---------------------+
 
 With en low every bias gate goes to its off rail, every branch is off, the DAC steers to its dump and the
-outputs float to the load's common mode. No inner node floats and no device sees more than the supply. The
-block has no clock, no stored state, no self-biased loop and no feedback amplifier, so it needs no start-up
-circuit and has no stability condition.
+outputs float to the load's common mode. No inner node floats and no device sees more than the supply. When
+en rises, the bias, the pair, the DAC and the gain cell's pedestal sinks start at once. The squarers and
+output mirrors wait for a second enable, enc, which the bias block raises once a replica of a DAC unit
+carries half its current. The squarers therefore never act on the pair's turn-on current while IX is still
+near zero, which would pulse the output the wrong way (rows wake_wrong and wake_settle). The block has no
+clock, no stored state, no self-biased loop and no feedback amplifier, so it needs no start-up circuit and
+has no stability condition.
 
 Pins
 ----
@@ -116,16 +122,15 @@ Code law
 
 KT is about gm1/IY, with IY = 2·IREF and gm1 the pair's transconductance. IC is a small tracking
 current into each squarer input. It centres the code-independent part of Gm, G0, at about −0.8 of a code
-step, so that the random part that the pair's mirrors leave (0.19 step sigma) cannot pull Gm(63)/Gm(2)
+step, so that the random part that the pair's mirrors leave (0.21 step sigma) cannot pull Gm(63)/Gm(2)
 below 28. Code 0 therefore has a small inverted Gm of about −0.8 step, and code 1 one of about +0.2 step.
 Written with G0 in code steps, Gm(code) = k·(code + G0).
 
-In that run IU, the DAC's weight of the LSB, is 0.645 to 0.651 µA over the corners, about 3 % under
+In that run IU, the DAC's weight of the LSB, is 0.644 to 0.650 µA over the corners, about 3 % under
 IREF/15 because the reference diode is uncascoded. IX, IC and IY share that error and Gm follows their
-ratio, so it reaches Gm only through gm1, as the square root of the pair's tail current. The chord
-intercept through codes 2 and 63 lies between −0.855 and −0.788 step (row intercept, extracted core),
-and Gm(0) between −3.2 and −4.2 µS (model). The model's parameters at each corner are in the table of
-`Model`_.
+ratio, so the error reaches Gm only through the pair's tail current and gm1. The chord intercept through
+codes 2 and 63 lies between −0.851 and −0.787 step (row intercept, extracted), and Gm(0) between −3.3 and
+−4.2 µS (model). The model's parameters at each corner are in the table of `Model`_.
 
 Electrical characteristics
 --------------------------
@@ -141,8 +146,8 @@ Main curves
 
 The curves are drawn by doc/plots.py (make datasheet) from the data files that the run's benches wrote.
 
-Gm against code at each corner, from the whole channel's transistors (gmcode bench, 50 mV DC, extracted
-core, no mismatch):
+Gm against code at each corner, from the whole channel's transistors (gmcode bench, 50 mV DC, extracted, no
+mismatch):
 
 .. image:: plots/gm_code.png
 
@@ -151,7 +156,7 @@ smooth bow is that of the squarers and mirrors (see `Error budget`_).
 
 .. image:: plots/gm_deviation.png
 
-Output current per input volt against frequency at code 63 (ac bench, extracted core):
+Output current per input volt against frequency at code 63 (ac bench, extracted):
 
 .. image:: plots/ac.png
 
@@ -160,28 +165,52 @@ codes 8, 32 and 63:
 
 .. image:: plots/thd_model.png
 
-The model's THD at 150 mV peak, worst over the 64 codes, is −45.5 dB at tt, −48.5 dB at ss_hot, −43.7 dB at
-ss_cold and −43.3 dB at ff_cold, so the stretch row thd_model (−46 dB) is met only at ss_hot. The input
-pair's compression is about three quarters of the total at the cold corners. At 100 mV peak and code 63 the
-model gives −52.6, −55.6, −50.9 and −50.4 dB at the four corners, against −52.9, −56.0, −51.3 and −50.7 dB
-from the extracted channel (row thd_code63), so the model reads 0.3 to 0.4 dB high. Its cubic term is that
-of code 63, and the channel is 0.7 to 1.8 dB better at code 16 (row thd_code16), so the model's flat curve
-against code is pessimistic at low codes.
+The model's THD at 150 mV peak, worst over the 64 codes, is −49.0 dB at tt, −50.0 dB at ss_hot, −49.5 dB at
+ss_cold and −47.6 dB at ff_cold, so the stretch row thd_model (−46 dB) is met at every corner. At 100 mV
+peak and code 63 the model gives −56.1, −57.1, −56.6 and −54.7 dB at the four corners, against −56.6, −57.6,
+−57.3 and −55.3 dB from the extracted channel (row thd_code63), so the model reads 0.5 to 0.7 dB high. Its
+cubic term is that of code 63, and the channel is 1.3 to 2.7 dB better at code 16 (row thd_code16), so the
+model's flat curve against code is pessimistic at low codes.
 
-Drawn gain cell
----------------
+Drawn cells
+-----------
 
-seigm_core is drawn by layout/seigm_core.tcl, a Magic script that places the kit's sg13g2 MOS and rppd
-generators. The 16 loop units of squarers A and B and the IY stack sit in a 4 × 4 common-centroid array,
-each unit in its own n-well tied to its source. The output mirrors are a row of interdigitated single
-fingers with a dummy at each end, the pedestal sinks and their replica share two interleaved rows, and a
-16-strip rppd array follows the same order. A substrate ring surrounds the cell. The cell passes the kit's
-DRC and LVS in signoff/seigm_core.toml, and layout/rules.py holds its LU.b and wide-metal spacings to zero
-faults.
+Each block is drawn by a Magic script, layout/NAME.tcl, that places the kit's sg13g2 MOS and rppd generators
+and wires them on metal2 to metal5. Each cell passes the kit's DRC and LVS in a configuration of its own
+(signoff/NAME.toml). layout/rules.py measures on the GDS the tie reach of LU.b, the well spacing of NW.b1,
+the wide-metal spacings and the centroids of the matched sets that layout/matching/NAME.toml declares (rows
+tie_reach, nw_spacing, centroid and the wide-metal rows).
 
-.. image:: plots/core_layout.png
+.. list-table::
+   :header-rows: 1
+   :widths: 15 85
 
-The cell measures 121.9 µm × 212.4 µm, 25 892 µm² as a bounding box (row area).
+   * - Cell
+     - Placement
+   * - seigm_core
+     - The 16 loop units of squarers A and B and the IY stack in a common-centroid array, each unit in its
+       own n-well tied to its source. The output mirrors, the cross-path mirrors and the pedestal sinks with
+       their replica in rows whose plan maps onto itself under a half turn, and the pedestal resistors in
+       one row, placed so that A, B and the replica share one centroid. Every tap ring is strapped to vss.
+   * - seigm_pair
+     - The input devices in a cross-quad with the degeneration strip between their sources, and the tails
+       around their reference. The loads with their copies, the bleeds, the cross mirrors and their
+       cascodes in rows of fingers placed symmetrically about each row's middle. The PMOS cascodes each in
+       a well of its own.
+   * - seigm_dac
+     - The units of both sides, the tracking source and the dump's spare unit in a grid of 11 columns by
+       12 rows, whose places pair up through its centre, inside a ring of dummy units.
+   * - seigm_bias
+     - The vbn units, the vbp units, the PMOS and NMOS cascode replicas and the 15 DAC unit references
+       each in a common-centroid group. The ready detector and the enc gates in a band of their own, and
+       the bias resistors in one row of equal strips with no metal over their bodies.
+
+The sizes below are the bounding boxes of the run's GDS, whose areas signoff's LVS check reports. The top
+cell seigm, which joins the four, is not drawn.
+
+.. include:: drawn.rst
+
+.. image:: plots/layout.png
 
 Model
 -----
@@ -262,20 +291,20 @@ row, and printed by that bench in the run. The table is written by doc/budget.py
 
 .. include:: budget.rst
 
-No share is over its plan. The bow of the squarers and mirrors is the largest, 0.88 % FS of its 1.0 %, and
-it is largest at ss_hot: the whole channel's nominal deviation is 0.81 % FS there against 0.40 to 0.57 % FS
+No share is over its plan. The bow of the squarers and mirrors is the largest, 0.865 % FS of its 1.0 %, and
+it is largest at ss_hot: the whole channel's nominal deviation is 0.79 % FS there against 0.44 to 0.59 % FS
 at the other corners (the curves above). The pair's share is small because its chord im changes by only
 0.08 % between the loop levels of codes 0 and 63 (code_chord_pct, pair bench), and the DAC's because each
 unit is cascoded and 50 µm² in area. The pair and core shares are taken without mismatch, so they do not
-cover the mismatch part of the whole channel's worst sample (0.94 % FS against 0.81 % FS nominal).
+cover the mismatch part of the whole channel's worst sample (0.80 % FS against 0.79 % FS nominal).
 
 Devices that see the whole supply
 ---------------------------------
 
 The kit rates the gate of its 3.3 V devices at 3.3 V, at L ≥ 0.6 µm (NMOS) or 0.5 µm (PMOS), and the
 specification runs to 3.6 V. Analog devices keep their terminal voltages within 3.3 V where cascodes can
-share the supply. The devices below have their gates driven rail to rail by design, so at 3.6 V their gate
-oxide sees up to 3.6 V. All of them are drawn at the rated lengths. This is an exception to the kit's
+share the supply. The 254 devices below have their gates driven rail to rail by design, so at 3.6 V their
+gate oxide sees up to 3.6 V. All of them are drawn at the rated lengths. This is an exception to the kit's
 rating, recorded here for the chip team's reliability review.
 
 .. list-table::
@@ -286,11 +315,14 @@ rating, recorded here for the chip team's reliability review.
      - Devices
      - Count
    * - seigm_bias
-     - enable inverter (xeninvn, xeninvp) and the enable switches and clamps of the bias nets (xoff…)
-     - 15
+     - enable inverter (xeninvn, xeninvp), the enable switches and clamps of the bias nets (xoff…), the
+       ready detector's clamps (xoffrdy, xoffrdytop, xoffrdymid, xoffencmid), the gate that raises enc
+       (xencp1, xencp2, xencn1, xencn2) and the encb inverter (xencbp, xencbn)
+     - 25
    * - seigm_pair
-     - enable clamps of the tail, load, cross-mirror and replica nodes (xoff…)
-     - 11
+     - enable clamps of the pair's two source nodes and of the load, copy, cross-mirror, cascode-bias and
+       tail-gate nodes (xoff…)
+     - 12
    * - seigm_dac
      - bit drivers (two NOR gates and an inverter a bit), steering and shunt switches of each group, the
        clamp in each of the 131 units, and the clamps of the NOR stacks, cascode sources, dump and IC gate
@@ -299,18 +331,23 @@ rating, recorded here for the chip team's reliability review.
      - enable clamps of the loop, stack, mirror, replica and pedestal nodes (xoff…)
      - 16
 
-All other devices were read by the channel bench at the 150 mV peaks at code 63. Over the four corners they
-see at most 1.45 V between gate and source, 2.83 V between drain and source (the pair's tail source at
-ff_cold) and 2.29 V between gate and drain. With enable low no device sees more than the supply (row
-off_stress).
+The channel bench read the devices drawn longer than the rated lengths, which are all the analog devices
+but the ready detector's two output cascodes, at the 150 mV peaks at code 63. Over the four corners they
+see at most 1.46 V between gate and source (the copy of squarer A into copy_a at ss_hot), 2.84 V between
+drain and source and 1.86 V between gate and drain (the pair's tail reference source, xtail_src, at
+ff_cold). The two cascodes, xrdycas and xrdypcas, are drawn at the rated lengths to take the swing of the
+detector's output. Their entries in the same device listings of the run show at most 2.91 V between drain
+and source and 2.06 V between gate and drain (xrdypcas at ff_cold, with ready low once the bias has
+settled). With enable low no device sees more than the supply (row off_stress).
 
 Logic
 -----
 
 seigm has no synthesised logic. Its code pins are static and drive transistor-level NOR gates and inverters
-in seigm_dac, and en drives one inverter in seigm_bias. Those gates are simulated as transistors in every
-bench, and the function rows (codes 8, 32 and 63 against each other after enable) and the code law over
-all 64 codes take the place of a logic bench.
+in seigm_dac. In seigm_bias, en drives the enable inverter and, together with the ready detector, the gate
+that raises enc, which drives the encb inverter. Those gates are simulated as transistors in every bench.
+The function rows (codes 8, 32 and 63 against each other after enable), the wake rows and the code law
+over all 64 codes take the place of a logic bench.
 
 What was not simulated
 ----------------------
@@ -319,8 +356,8 @@ What was not simulated
 - Mismatch beyond the rows that name it: linearity and ratio on five fixed-seed samples at each corner,
   offset and the intercept's sigma on 30 samples at tt, CMRR on 10 samples at tt. The DAC share of the
   budget is taken on five samples at ss_hot.
-- Wire resistance. The drawn core is extracted with capacitance only. The bias, pair and DAC are schematics
-  with estimated wire loads, not drawn.
+- Wire resistance. All four drawn cells are extracted with capacitance only. The top cell is not drawn, so
+  the wiring between the cells is only the estimated capacitance of cells/seigm.spice.
 - PSRR, input common-mode range, output compliance and loads other than 10 kΩ and 0.5 pF to 1.65 V.
 - Code changes while the output is in use: the code is static, and the benches step it with the output
   settled.

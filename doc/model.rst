@@ -1,4 +1,4 @@
-.. written by doc/model_table.py from the model bench of the whole run of commit 2ec541f (.ci/run in a clean clone, 2026-12-25)
+.. written by doc/model_table.py from the model bench of the whole run of commit 203d969 (.ci/run in a clean clone, 2026-12-26)
 
 .. list-table::
    :header-rows: 1
@@ -11,97 +11,97 @@
      - ff_cold
    * - GM1, pair transconductance
      - µS
-     - 118.2
-     - 94.32
-     - 128.1
-     - 137.4
+     - 119
+     - 101.1
+     - 116.6
+     - 135
    * - KT, core gain per IX
      - 1/mA
-     - 51.63
-     - 52.34
-     - 52.33
-     - 50.67
+     - 51.83
+     - 51.96
+     - 53.21
+     - 51.49
    * - IC, tracking current
      - µA
-     - 0.5184
-     - 0.5208
-     - 0.5165
-     - 0.5167
+     - 0.5178
+     - 0.5204
+     - 0.5158
+     - 0.516
    * - I0, code-independent current
      - nA
-     - 79.9
-     - 134
-     - 84.77
-     - 35.82
+     - 83.67
+     - 131.9
+     - 94.53
+     - 45.6
    * - B, bow
      - 1
-     - -0.03481
-     - -0.04894
-     - -0.02739
-     - -0.02467
+     - -0.0358
+     - -0.04794
+     - -0.03031
+     - -0.02729
    * - a3, cubic term
      - 1/V²
-     - 0.9268
-     - 0.6583
-     - 1.134
-     - 1.194
+     - 0.6273
+     - 0.558
+     - 0.587
+     - 0.7298
    * - fp, pole
      - MHz
-     - 16.68
-     - 13.59
-     - 18.27
-     - 19.29
+     - 15.53
+     - 12.74
+     - 17.03
+     - 17.82
    * - W0, weight of the LSB (IU)
      - µA
-     - 0.6475
-     - 0.6505
-     - 0.6454
-     - 0.6451
+     - 0.6468
+     - 0.6499
+     - 0.6445
+     - 0.6443
    * - W5, weight of the MSB
      - µA
-     - 20.72
-     - 20.81
-     - 20.65
-     - 20.64
+     - 20.7
+     - 20.8
+     - 20.63
+     - 20.62
    * - Gm at code 0 (model)
      - µS
-     - -3.767
-     - -3.161
-     - -3.831
-     - -4.222
+     - -3.813
+     - -3.347
+     - -3.579
+     - -4.239
    * - Gm at code 63 (model)
      - µS
-     - 245.6
-     - 200.1
-     - 268.9
-     - 278.8
+     - 248.2
+     - 212.9
+     - 249
+     - 278.3
    * - Gm error against the transistors, codes 8, 32, 63 (model)
      - %
-     - 0.177
-     - 0.208
-     - 0.146
-     - 0.178
+     - 0.187
+     - 0.222
+     - 0.162
+     - 0.181
    * - THD at 150 mV peak, worst of 64 codes (model)
      - dB
-     - -45.5
-     - -48.5
-     - -43.7
-     - -43.3
+     - -49
+     - -50
+     - -49.5
+     - -47.6
    * - deviation from the best-fit line, codes 2 to 63 (model)
      - % FS
-     - 0.538
-     - 0.754
-     - 0.424
-     - 0.382
+     - 0.553
+     - 0.738
+     - 0.469
+     - 0.423
    * - Gm(63)/Gm(2) (model)
      -
      - 55.6
-     - 55.7
-     - 53.2
+     - 55.5
+     - 53.3
      - 56
    * - chord intercept through codes 2 and 63 (model)
      - steps
      - -0.883
-     - -0.884
-     - -0.831
-     - -0.891
+     - -0.881
+     - -0.833
+     - -0.892
