@@ -97,8 +97,10 @@ def read_config(path, root):
     if not corners:
         raise CharacteristicsError(f"{path}: no corners")
     benches = {bench["name"] for document in included + [own] for bench in document.get("bench", [])}
-    cells = {cell["name"] for document in included + [own] for cell in document.get("cell", [])}
-    cells.update(own.get("library", {}).get("cells", []))
+    # a list in the configuration's order, so that the sources name their cells the same way on every run
+    cells = list(own.get("library", {}).get("cells", []))
+    for document in included + [own]:
+        cells += [cell["name"] for cell in document.get("cell", []) if cell["name"] not in cells]
     return corners, rows, benches, cells
 
 

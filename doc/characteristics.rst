@@ -353,7 +353,7 @@ A row measured on mismatch samples gives the worst sample at each corner, or the
      -
      - %
      - ≤ 10
-     - extracted seigm_core, seigm_bias
+     - extracted seigm_bias, seigm_core
    * - ``budget_pair``
      - Linearity share of the input pair
      - codes 2 to 63, 50 mV DC, pair bench, ss\_hot (3.0 V, 125 °C) only
@@ -389,7 +389,7 @@ A row measured on mismatch samples gives the worst sample at each corner, or the
      -
      - % FS
      - ≤ 1 (stretch)
-     - extracted seigm_core, seigm_bias
+     - extracted seigm_bias, seigm_core
    * - ``budget_squarer``
      - Linearity share of the squarers
      - codes 2 to 63, core bench, ss\_hot (3.0 V, 125 °C) only
@@ -398,7 +398,7 @@ A row measured on mismatch samples gives the worst sample at each corner, or the
      -
      - % FS
      - ≤ 1 (stretch)
-     - extracted seigm_core, seigm_bias
+     - extracted seigm_bias, seigm_core
    * - ``budget_mirror``
      - Linearity share of the output mirrors
      - codes 2 to 63, core bench, ss\_hot (3.0 V, 125 °C) only
@@ -407,4 +407,4 @@ A row measured on mismatch samples gives the worst sample at each corner, or the
      -
      - % FS
      - ≤ 1 (stretch)
-     - extracted seigm_core, seigm_bias
+     - extracted seigm_bias, seigm_core

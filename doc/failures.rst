@@ -325,8 +325,9 @@ Device names cut to 21 characters
 
 Logic devices in the stress figures
    The first stress figures were all 3.3 V, set by the DAC's gate drivers and the bias block's enable
-   switches. Those devices swing rail to rail by design, so the figures now leave them out by name. They belong
-   on the datasheet's list of devices that see the whole supply, which is still to be written.
+   switches. Those devices swing rail to rail by design, so the figures now leave out every device drawn at
+   the rated lengths, and the datasheet lists the rail-to-rail ones among the devices that see the whole
+   supply.
 
 Vectors lost between analyses
    A vector assigned after one analysis belongs to that analysis's plot and vanishes with it, so the common
@@ -348,6 +349,15 @@ Transient stopped at code edges
 Common-mode rejection read with the natural logarithm
    ngspice's log() is the natural logarithm, so the first CMRR figures were 2.3 times too large in dB (159 to
    256 dB). The bench now takes 20·log10.
+
+Datasheet tables on a run with every cell drawn
+   Once every listed cell had a layout, signoff's values.csv named each row's netlist "configured" instead of
+   "layout" or "schematic", and doc/characteristics.py stopped at the first row. It now reads what each run
+   simulated from that run's cell listing, as it did for schematic rows. It also named a block bench's two
+   cells in an order that changed from one call to the next, because it kept them in a set, so two calls on
+   the same run wrote different tables. The cells now follow the configuration's order. The drawn cells'
+   areas are in the reports of the leaves' own configurations, not in that of signoff/seigm.toml, and
+   doc/drawn.py reads them there.
 
 Model
 -----

@@ -178,6 +178,11 @@ def test_netlist_kind_without_a_cell_list():
     assert characteristics.netlist_kind(["seigm_core"], []) == "extracted seigm_core"
 
 
+def test_cells_keep_the_configuration_order():
+    _, _, _, cells = characteristics.read_config(ROOT / "signoff" / "seigm.toml", ROOT)
+    assert cells == ["seigm_bias", "seigm_pair", "seigm_dac", "seigm_core"]
+
+
 def test_every_project_row_has_words():
     _, rows, _, _ = characteristics.read_config(ROOT / "signoff" / "seigm.toml", ROOT)
     assert sorted(name for name in rows if name not in characteristics.WORDS) == []
