@@ -4,6 +4,8 @@ import math
 import sys
 from pathlib import Path
 
+from plots import PlotError, read_top
+
 # signoff's area and the box read here come from the same GDS; more than this apart means another layout
 AREA_TOLERANCE = 1e-3
 
@@ -33,20 +35,13 @@ def read_areas(path):
 
 
 def read_box(path):
-    import klayout.db
-
-    path = Path(path)
-    if not path.is_file():
-        raise DrawnError(f"{path}: no such file")
-    layout = klayout.db.Layout()
-    layout.read(str(path))
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise DrawnError(f"{path}: {len(tops)} top cells, expected one")
-    box = tops[0].dbbox()
+    try:
+        name, box = read_top(path)
+    except PlotError as error:
+        raise DrawnError(str(error))
     if box.empty():
-        raise DrawnError(f"{path}: {tops[0].name} is empty")
-    return tops[0].name, box.width(), box.height()
+        raise DrawnError(f"{path}: {name} is empty")
+    return name, box.width(), box.height()
 
 
 def table(reports, files, run):

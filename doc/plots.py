@@ -152,26 +152,29 @@ def load_thd(spec_folders):
     return curves, row_limit("thd_model", "max")
 
 
-def load_layout(files):
-    """Each drawn cell's GDS with its name and box, and the kit's layer properties."""
+def read_top(path):
+    """Name and box, in um, of the one top cell of a GDS file."""
     import klayout.db
 
+    path = Path(path)
+    if not path.is_file():
+        raise PlotError(f"{path}: no such file (make layout builds it)")
+    layout = klayout.db.Layout()
+    layout.read(str(path))
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        raise PlotError(f"{path}: {len(tops)} top cells, expected one")
+    return tops[0].name, tops[0].dbbox()
+
+
+def load_layout(files):
+    """Each drawn cell's GDS with its name and box, and the kit's layer properties."""
     if not os.environ.get("PDK_ROOT"):
         raise PlotError("PDK_ROOT is not set, so the kit's layer properties cannot be found")
     properties = Path(os.environ["PDK_ROOT"]) / LAYER_PROPERTIES
     if not properties.is_file():
         raise PlotError(f"{properties}: no such file")
-    cells = []
-    for gds in map(Path, files):
-        if not gds.is_file():
-            raise PlotError(f"{gds}: no such file (make layout builds it)")
-        layout = klayout.db.Layout()
-        layout.read(str(gds))
-        tops = layout.top_cells()
-        if len(tops) != 1:
-            raise PlotError(f"{gds}: {len(tops)} top cells, expected one")
-        cells.append((gds, tops[0].name, tops[0].dbbox()))
-    return properties, cells
+    return properties, [(gds, *read_top(gds)) for gds in map(Path, files)]
 
 
 # figures
